@@ -1,0 +1,78 @@
+Design failures
+===============
+
+Each note gives what failed, why, and what was changed. Figures are from schematic
+simulations at typical (tt, 1.8 V, 27 C) unless a corner is named.
+
+Plain diode splitter starved the steering switch
+------------------------------------------------
+
+The planned splitter, an NMOS diode with a low-voltage cascode, holds its input at the
+diode's gate voltage. With leg devices long enough for matching (1.5/3 um) that is 0.9 to
+1.0 V at 11.5 uA, and 0.8 V even for 4/2 um devices at ss and 0 C. An NMOS steering switch
+of 4/0.15 um with its gate at 1.62 V passes only 2 to 6 uA into a 0.8 V node at ss and 0 C,
+because of body effect, so the upper codes would go missing. The splitter is now a flipped
+voltage follower: the pedestal biases it, its input sits near 0.57 V whatever the current,
+and only the gate line moves with IIN. The dummy diode is a copy of the wide diode that sets
+the follower's input level, so the column sees the same voltage in both positions.
+
+Shared bias nodes made the comparator's loop regenerative
+---------------------------------------------------------
+
+A first comparator had cascodes on both sides of its first gain stage with their gates
+shared with the follower (the follower's gate line and one PMOS cascode gate). At the
+trip point the gain stage's output drove these shared nodes through gate-drain capacitance
+and back into the follower, a positive-feedback path that showed as phase rising with
+falling gain in the loop gain. The cascodes were removed. The bias source and its
+fourfold copy now see nearly the same drain voltage without them, because the follower's
+gate node and the gain stage's trip point both sit near 0.8 V.
+
+Slow follower node and large first-stage swing
+----------------------------------------------
+
+With 2/3 um feedback devices and four copies in the gain stage, the follower's gate node
+settled in about 15 ns, and the gain stage's output had to slew most of the supply with
+0.4 uA at 0.1 LSB. The delay at 0.5 LSB was 16 to 19 ns and the 0.1 LSB resolution about
+30 ns. The feedback devices are now 1/2 um, and a 93 kOhm poly resistor round the first
+inverter holds the gain stage's output near the trip point, with an equal second inverter
+that trips where the first self-biases. In the comparator alone this took the 0.5 LSB delay
+from about 10 ns to 6 ns and the 0.1 LSB resolution from 16 ns to 8 ns.
+
+Gate lines too slow at power-up
+-------------------------------
+
+The first whole-circuit run calibrated to nonsense (codes 00000, 00011 and 11111) because
+the bias lines had not settled when reset was released 230 ns after the supply. The unit
+gate line carries about 7 pF and charges from the 8 uA of IREF in about 0.6 us, the
+cascode gate waited for it, and a single trim gate line of about 3.5 pF fed from 1 uA
+needed several microseconds. Each slice now has its own trim diode fed with 1 uA, the
+cascode bias runs at 4 uA, and the benches hold RST_N low for 1.4 us after the supply is
+up. The datasheet gives this as the power-up time before reset release.
+
+Binary-weighted DAC from scaled widths was not monotonic
+-------------------------------------------------------
+
+The trim DAC's bits were first single devices of width 0.5 to 8 um at 8 um length. In weak
+inversion the kit's narrow devices carry far more current per micron: 127 nA/um at
+0.5 um against 26 nA/um at 8 um. Bit 0 gave 174 nA instead of 62.5 nA, and code 15 lay
+above code 16. Every bit is now made of separate 0.5/8 um units, 1 to 16 of them, and the
+trim diode is sixteen of the same units.
+
+Always-on half step did not centre the search
+---------------------------------------------
+
+A half step that is always on shifts every trial threshold by the same amount, so the
+binary search cancels it and still leaves the threshold up to one step below the tap.
+The DAC keeps its half step, which centres the trim range at about +-0.97 LSB, and the
+reference adds a half step (Iref/256) to the tap while the tap is enabled. The search then
+ends within half a step of the tap on either side.
+
+Comparator input collapses at the range ends
+--------------------------------------------
+
+Open. The follower is biased at 3.4 uA, so when the net current drawn from a slice's input
+exceeds that (IIN above about k + 3.4 LSB) the feedback device turns off and the input
+falls to about 0.15 V. Conversion stays correct, and the full-scale step still settles in
+the run of record, but recovery from the collapsed state costs time. A clamp or a larger
+bias is to be chosen with the corners work; the delay bench prints the lowest input
+voltage.

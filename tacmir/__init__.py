@@ -1,0 +1,1 @@
+"""Tacmir measurement code."""
