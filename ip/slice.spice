@@ -1,10 +1,11 @@
 * Comparator slice
 .subckt slice n_gate p_gate p_casc trim_bias g1 g2 g4 fvf_bias d0 d1 d2 d3 d4 c vdd vss
 
-* mirror leg, the splitter device's size; no cascode, because x sits at the same voltage at every threshold
+* mirror leg, the splitter device's size: 3 um length for 0.8 % sigma at 10 uA, 1.5 um width
+* for a light gate line; no cascode, because x sits at the same voltage at every threshold
 XMNL x n_gate vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* two base units, always on
+* two base units, always on; 4/4 um units give 1.5 % sigma at 1 uA, like the tap's
 XMPU1 sb p_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPU2 sb p_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPUC x p_casc sb vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58

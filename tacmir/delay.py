@@ -4,7 +4,7 @@ import sys
 
 from tacmir.fixture import COMPARATORS, environment, open_core
 from tacmir.search import bisect
-from tacmir.spice import progress
+from tacmir.spice import progress, report
 from tacmir.trim import NOMINAL_LSB, calibrate, thresholds
 
 # Clock-to-output of the tap register plus setup of the trim flop: 0.7 ns and 0.8 ns,
@@ -180,8 +180,7 @@ def main():
     figures["step_ns"] = step
     figures["x_low_v"] = x_low
     figures["x_high_v"] = x_high
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report(figures)
     core.session.close()
     return 0
 

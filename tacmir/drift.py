@@ -4,7 +4,7 @@ import sys
 
 from tacmir import linearity
 from tacmir.fixture import environment, open_core
-from tacmir.spice import progress
+from tacmir.spice import progress, report
 from tacmir.trim import calibrate, thresholds
 
 SUPPLY_ENDS = ((1.62, 0.0), (1.98, 85.0))
@@ -35,8 +35,7 @@ def main():
     figures["threshold_error_lsb"] = max(errors)
     figures["dnl_lsb"] = max(widths)
     figures["operating_points"] = core.operating_points
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report(figures)
     core.session.close()
     return 0
 

@@ -5,7 +5,7 @@ import sys
 
 from tacmir.fixture import environment, open_core
 from tacmir.search import bisect
-from tacmir.spice import progress
+from tacmir.spice import progress, report
 from tacmir.trim import NOMINAL_LSB
 
 COMPARATOR = 4
@@ -62,8 +62,7 @@ def main():
         "input_density_low_pa": in_density[0] * 1e12,
         "transimpedance_mohm": gain / 1e6,
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report(figures)
     core.session.close()
     return 0
 

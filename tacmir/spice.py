@@ -118,23 +118,22 @@ class Session:
         if status != 0 or problems:
             raise SpiceError("netlist not accepted: " + " | ".join(problems or output[-5:]))
 
-    def vector(self, name):
+    def _info(self, name, kind):
         info = self.library.ngGet_Vec_Info(name.encode())
         if not info:
             raise SpiceError(f"no vector {name}")
         length = info.contents.length
-        if length < 1 or not info.contents.real:
-            raise SpiceError(f"vector {name} holds no real data")
-        return [info.contents.real[i] for i in range(length)]
+        data = getattr(info.contents, kind)
+        if length < 1 or not data:
+            raise SpiceError(f"vector {name} holds no {kind} data")
+        return data, length
+
+    def vector(self, name):
+        data, length = self._info(name, "real")
+        return [data[i] for i in range(length)]
 
     def complex_vector(self, name):
-        info = self.library.ngGet_Vec_Info(name.encode())
-        if not info:
-            raise SpiceError(f"no vector {name}")
-        length = info.contents.length
-        if length < 1 or not info.contents.complex:
-            raise SpiceError(f"vector {name} holds no complex data")
-        data = info.contents.complex
+        data, length = self._info(name, "complex")
         return [complex(data[i].real, data[i].imag) for i in range(length)]
 
     def value(self, name):
@@ -164,3 +163,9 @@ class Session:
 def progress(message):
     """Report progress on stderr, where the sign-off tool does not look for figures."""
     print(message, file=sys.stderr, flush=True)
+
+
+def report(figures):
+    """Print figures as the sign-off tool reads them, one "name = value" a line."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")

@@ -11,14 +11,15 @@ from tacmir.trim import NOMINAL_LSB
 
 RANGE_ENDS = (-0.5, 8.5)
 
-# Where each loop is broken: the follower loop at the feedback device's gate, the gain
-# stage's resistor loop at the first inverter's gates, the splitter at its follower's gate
+# Where each loop is broken: the comparator's follower at its feedback device's gate, the
+# splitter at its follower's gate. The comparator's replica inverter, tied input to output,
+# is a single-stage loop and is not probed.
 BREAKS = {
-    "comparator": [("x", "a", 1), ("y1", "b", 2)],
+    "comparator": [("x", "a", 1)],
     "splitter": [("tap_in", "n_gate", 1)],
 }
 LOOPS = {kind: [gate for _, gate, _ in breaks] for kind, breaks in BREAKS.items()}
-NAMES = {"a": "follower", "b": "gain", "n_gate": "splitter"}
+NAMES = {"a": "follower", "n_gate": "splitter"}
 WINDOW = 1.6
 STEPS = 7
 

@@ -5,7 +5,7 @@ import sys
 from tacmir import linearity
 from tacmir.fixture import COMPARATORS, TRIM_MID, IREF, environment, open_core
 from tacmir.search import binary_search, bisect
-from tacmir.spice import progress
+from tacmir.spice import progress, report
 
 NOMINAL_LSB = IREF / 8
 TRIMMED_WINDOW = 0.5
@@ -129,8 +129,7 @@ def main():
         figures[f"threshold_untrimmed_{k}_ua"] = untrimmed[k - 1] * 1e6
     figures["lsb_ua"] = lsb * 1e6
     figures["operating_points"] = core.operating_points
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report(figures)
     core.session.close()
     return 0
 

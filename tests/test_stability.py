@@ -124,18 +124,18 @@ def test_probed_levels_breaks_one_slice():
 
     # Check the slice copy
     assert slice_probe.splitlines() == [
-        ".subckt slice_probe n_gate fvf_bias c vdd vss brk_a a brk_b b",
+        ".subckt slice_probe n_gate fvf_bias c vdd vss brk_a a",
         "XMNL x n_gate vss vss nfet w=1.5 l=3",
-        "XCMP x fvf_bias c vdd vss brk_a a brk_b b fvf_comparator_probe",
+        "XCMP x fvf_bias c vdd vss brk_a a fvf_comparator_probe",
         ".ends slice_probe",
     ]
 
     # Check that only XS2 uses the copy
     assert core_probe.splitlines() == [
-        ".subckt tacmir_core_probe iin c1 c2 c3 vdd vss probe_brk_a probe_a probe_brk_b probe_b",
+        ".subckt tacmir_core_probe iin c1 c2 c3 vdd vss probe_brk_a probe_a",
         "XSPL iin tap_in n_gate v_spl vdd vss splitter",
         "XS1 n_gate bias1 c1 vdd vss slice",
-        "XS2 n_gate bias2 c2 vdd vss probe_brk_a probe_a probe_brk_b probe_b slice_probe",
+        "XS2 n_gate bias2 c2 vdd vss probe_brk_a probe_a slice_probe",
         "XS3 n_gate bias3 c3 vdd vss slice",
         ".ends tacmir_core_probe",
     ]
@@ -146,7 +146,7 @@ def test_probed_levels_other_slices(target):
     _, core_probe = probed_levels(subcircuit(LEVELS, "tacmir_core"), subcircuit(LEVELS, "slice"), target)
     devices = lines_by_name(core_probe)
     for k in (1, 2, 3):
-        probed = devices[f"XS{k}"].endswith(" probe_brk_a probe_a probe_brk_b probe_b slice_probe")
+        probed = devices[f"XS{k}"].endswith(" probe_brk_a probe_a slice_probe")
         assert probed == (k == int(target)), devices[f"XS{k}"]
     assert devices["XSPL"].endswith(" vss splitter")
 
@@ -165,7 +165,7 @@ def test_probed_levels_breaks_the_splitter():
 
 
 def test_probe_copies_agree_on_ports():
-    comparator = break_gates(subcircuit(CELLS, "fvf_comparator"), "fvf_comparator", [("x", "a", 1), ("y1", "b", 2)])
+    comparator = break_gates(subcircuit(CELLS, "fvf_comparator"), "fvf_comparator", [("x", "a", 1)])
     splitter = break_gates(subcircuit(CELLS, "splitter"), "splitter", [("tap_in", "n_gate", 1)])
     core, slice_text = subcircuit(LEVELS, "tacmir_core"), subcircuit(LEVELS, "slice")
 
