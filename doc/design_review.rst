@@ -24,7 +24,7 @@ First review
      - serious
      - The first gain stage compares four copies of the feedback device's current with four
        copies of its bias current, so it trips at zero net input. In the comparator alone
-       the trip lies within 55 nA of zero at all three corners.
+       the trip lies within 65 nA of zero at all three corners.
      - trim bench, untrimmed error at every corner and sample; crossings *not run yet*
    * - 2
      - The splitter input with the column and eight gates settles too slowly for a

@@ -32,11 +32,24 @@ Slow follower node and large first-stage swing
 
 With 2/3 um feedback devices and four copies in the gain stage, the follower's gate node
 settled in about 15 ns, and the gain stage's output had to slew most of the supply with
-0.4 uA at 0.1 LSB. The delay at 0.5 LSB was 16 to 19 ns and the 0.1 LSB resolution about
-30 ns. The feedback devices are now 1/2 um, and a 93 kOhm poly resistor round the first
-inverter holds the gain stage's output near the trip point, with an equal second inverter
-that trips where the first self-biases. In the comparator alone this took the 0.5 LSB delay
-from about 10 ns to 6 ns and the 0.1 LSB resolution from 16 ns to 8 ns.
+0.4 uA at 0.1 LSB. In the whole core the delay at 0.5 LSB was 15.9 ns and the 0.1 LSB
+resolution 34 ns at typical. The feedback devices are now 1/2 um, and the gain stage's
+output is loaded by a 93 kOhm poly resistor to a replica of the first inverter, input tied
+to output. The output then stays within a few hundred millivolts of the inverter's trip
+point, and in the comparator alone the 0.1 LSB decision takes 9 ns at typical and 17 ns at
+ss, 1.62 V and 0 C.
+
+Feedback round the first inverter reversed at ss and cold
+---------------------------------------------------------
+
+The resistor was first placed as feedback round the first inverter. That was fast at typical
+(7 ns at 0.5 LSB in the core), but at ss, 1.62 V and 0 C the supply barely exceeds the sum of
+the two threshold voltages, the inverter's gain near its trip point falls below one against
+93 kOhm, and the stage became non-inverting there. The comparator then read high at 0.5 LSB
+below its threshold, the drift bench found 0.42 LSB of error, and the ramp had code errors.
+A current-starved inverter fixed the gain but could not absorb the gain stage's full current,
+which reversed the output at large overdrive. The resistor now goes to a replica inverter,
+a passive load whose transfer stays monotonic whatever the inverter's gain.
 
 Gate lines too slow at power-up
 -------------------------------

@@ -24,7 +24,40 @@ sign-off command `signoff run signoff/tacmir.toml` in the CI run named in the la
 Rows that are not met, and parts not built yet, are listed with their reasons in
 signoff/pending.
 
-RESULTS_TABLE
+| Row | Limit | Figure | From | Where |
+|---|---|---|---|---|
+| DNL after calibration (dnl) | within 0.5 LSB | 0.149 LSB | schematic | ss_cold sample 1, worst of tt, ss_cold, ff_hot with 2 mismatch samples each |
+| Missing codes (missing_codes) | 0 | 0 | schematic | every corner and sample |
+| Conversion, typical (convert_tt) | 0 code errors | 0 | schematic | tt |
+| Conversion, every corner (convert) | 0 code errors | 0 | schematic | every corner and sample |
+| Threshold error after trim (threshold_error) | at most 0.25 LSB | 0.160 LSB | schematic | tt, worst of 10 mismatch samples |
+| Threshold error before trim (stretch) | printed | 0.556 LSB | schematic | tt, worst of 10 mismatch samples |
+| Calibration time (cal_cycles) | at most 48 cycles | 46 | schematic | every corner and sample |
+| Comparator delay at 0.5 LSB (delay) | at most 15 ns, extracted slice, worst corner | 12.4 ns | schematic; the slice is not drawn yet | ss_cold |
+| Whole-ADC power (power) | at most 1.3 mW with the logic | 0.418 mW, analog core | schematic | tt; the logic's share awaits the flow |
+| ENOB on the model (enob) | at least 2.5 bits | not built | | pending |
+| Model against transistors (model_agreement) | within 0.1 LSB | not built | | pending |
+| Comparator loop phase margin (stability) | at least 45 degrees | 70.0 degrees | schematic | tt, worst of every loop at threshold and both range ends |
+| Input-referred noise from .noise (stretch) | at most 30 nA rms | 18.8 nA rms, an estimate | schematic | ff_hot |
+| Logic testbench, reset test, slack, route violations | 0 failures, 0 unknowns, 0 ns, 0 | not built | | pending |
+
+The project's own rows, from its design review, are held in the same run.
+
+| Row | Limit | Figure | From | Where |
+|---|---|---|---|---|
+| Ramp thresholds from k LSB (ramp_thresholds) | at most 0.375 LSB | 0.223 LSB | schematic | ss_cold sample 2 |
+| First code at CAL_DONE (first_code) | 0 | 0 | schematic | every corner and sample |
+| Trim codes with 4 uA held through calibration (busy_calibration) | 0 differing | 0 | schematic | every corner and sample |
+| Smallest trim DAC step (dac_monotonic) | at least 0 | 0.043 LSB | schematic | tt, 10 mismatch samples |
+| Threshold error after supply and temperature drift (drift_threshold) | at most 0.25 LSB | 0.155 LSB | schematic | ff_hot |
+| DNL after drift (drift_dnl) | within 0.5 LSB | 0.053 LSB | schematic | ss_cold |
+| Tap edge to 0.1 LSB decision (tap_decision) | at most 35 ns | 37.6 ns, not met | schematic | ss_cold |
+| 0.1 LSB resolution (resolution) | at most 30 ns | 27.0 ns | schematic | ss_cold |
+| Full-scale step to the final code (full_scale_step) | at most 35 ns | 33.4 ns | schematic | ss_cold |
+| Lowest comparator input voltage (x_window) | at least 0.45 V | 0.144 V, not met | schematic | ss_cold |
+
+Run of record: `signoff run signoff/tacmir.toml` on the commit that added this table,
+2026-12-24, verdict SIGNOFF OPEN with the open items in signoff/pending.
 
 ## Getting started
 
@@ -61,7 +94,7 @@ runs the whole sign-off with its corners and mismatch samples, as CI does (.ci/r
 | splitter | ip/splitter.spice | NMOS steering pair, dummy diode, FVF input stage whose gate line feeds the slices |
 | reference | ip/reference.spice | IREF diode under a low-voltage cascode, cascode gate, trim bias sinks, pedestal, 3-bit tap with half step |
 | bias | ip/bias.spice | IB diode, one 2 uA comparator bias for each slice, splitter follower gate and dummy bias |
-| fvf_comparator | ip/fvf_comparator.spice | FVF input with series R-C compensation, current-comparing gain stage, resistor-feedback inverter, inverter chain |
+| fvf_comparator | ip/fvf_comparator.spice | FVF input with series R-C compensation, current-comparing gain stage loaded by a resistor to a replica inverter, inverter chain |
 | trim_dac | ip/trim_dac.spice | 31 separate 62.5 nA units in binary groups, PMOS steering, always-on half step |
 | slice | ip/slice.spice | mirror leg, base and strapped unit groups, trim diode, DAC, comparator |
 | tacmir_core | ip/tacmir_core.spice | the analog top |
@@ -74,7 +107,12 @@ doc/design_review.rst, and the failures met while designing in doc/failures.rst.
 
 | Bench | What it does | CPU minutes in the run of record |
 |---|---|---|
-BENCH_TABLE
+| adc | Whole core with the logic through d_cosim: supply ramp, calibration, ramp from -0.5 to 8.5 LSB at 1/8 LSB a clock, then a second calibration with 4 uA on the column | MIN_adc |
+| trim | Static calibration search with the tap, thresholds bisected at the chosen and at mid code, every DAC swept with its input held | MIN_trim |
+| drift | Codes found at one end of supply and temperature, thresholds measured at the other, both ways | MIN_drift |
+| delay | Toggles of 0.5 and 0.1 LSB about each trimmed threshold, tap steps at 0.1 LSB overdrive, full-scale step | MIN_delay |
+| stability | Middlebrook loop gain of the splitter and of each comparator's follower, at threshold and both range ends | MIN_stability |
+| noise | .noise of comparator 4 at its threshold, referred to IIN and integrated from 1 kHz to 10 GHz | MIN_noise |
 
 The whole-circuit bench (adc) runs the logic through ngspice's d_cosim with a Verilator
 library that `make build` makes in build/cosim. ngspice's stock Verilator shim reads output
