@@ -106,7 +106,9 @@ Second review
        budget or bench.
      - serious
      - Drift bench: codes found at (1.62 V, 0 C) and thresholds measured at (1.98 V, 85 C),
-       and the reverse, at each process corner.
+       and the reverse, at each process corner. The error budget gains a drift line: the
+       whole threshold error after drift must stay within the 0.25 LSB limit, and it was
+       0.155 LSB at worst (ff_hot) in the run of record.
      - drift bench: project rows drift_threshold (0.25 LSB) and drift_dnl (0.5 LSB)
    * - 2
      - A common threshold offset left by the clocked calibration passes DNL and code errors.

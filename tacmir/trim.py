@@ -78,14 +78,15 @@ def dac_steps(core, x_levels):
     return steps
 
 
-def x_levels_at_threshold(core, codes, found):
+def x_levels_at_threshold(core, codes, sources):
+    """Each slice's x with the column source at that comparator's threshold."""
     levels = {}
     core.set_tap(0)
     core.set_input(True)
     for k in COMPARATORS:
         core.set_trim(k, codes[k])
     for k in COMPARATORS:
-        core.set_iin(found[k - 1])
+        core.set_iin(sources[k - 1])
         core.op()
         levels[k] = core.session.value(f"v(x1.xs{k}.x)")
     core.set_iin(0.0)
@@ -111,7 +112,7 @@ def main():
     progress("trim codes " + " ".join(f"{codes[k]:05b}" for k in COMPARATORS))
 
     progress("bisecting the trimmed thresholds")
-    trimmed, lsb = thresholds(core, codes, TRIMMED_WINDOW)
+    trimmed, lsb, sources = thresholds(core, codes, TRIMMED_WINDOW, return_sources=True)
     figures["threshold_error_lsb"] = worst_error(trimmed, lsb)
 
     progress("bisecting the thresholds at mid code")
@@ -119,7 +120,7 @@ def main():
     figures["threshold_error_untrimmed_lsb"] = worst_error(untrimmed, lsb)
 
     progress("sweeping every DAC with x held")
-    steps = dac_steps(core, x_levels_at_threshold(core, codes, trimmed))
+    steps = dac_steps(core, x_levels_at_threshold(core, codes, sources))
     figures["dac_step_min_lsb"] = min(steps) / lsb
     figures["dac_step_max_lsb"] = max(steps) / lsb
 
