@@ -56,7 +56,7 @@ The project's own rows, from its design review, are held in the same run.
 | Full-scale step to the final code (full_scale_step) | at most 35 ns | 33.4 ns | schematic | ss_cold |
 | Lowest comparator input voltage (x_window) | at least 0.45 V | 0.144 V, not met | schematic | ss_cold |
 
-Run of record: .ci/run in a clean clone of commit 0be2b01 on 2026-12-24, which ran
+Run of record: .ci/run in a clean clone of commit 38ee486 on 2026-12-24, which ran
 `signoff run signoff/tacmir.toml` to the verdict SIGNOFF OPEN, with every failing item in
 signoff/pending. The delay row's figure is from the schematic; the specification asks for
 the extracted slice, which is not drawn yet.
@@ -109,14 +109,14 @@ doc/design_review.rst, and the failures met while designing in doc/failures.rst.
 
 | Bench | What it does | CPU minutes in the run of record |
 |---|---|---|
-| adc | Whole core with the logic through d_cosim: supply ramp, calibration, ramp from -0.5 to 8.5 LSB at 1/8 LSB a clock, then a second calibration with 4 uA on the column | 42.0 (7 runs) |
-| trim | Static calibration search with the tap, thresholds bisected at the chosen and at mid code, every DAC swept with its input held | 30.1 (10 runs) |
-| drift | Codes found at one end of supply and temperature, thresholds measured at the other, both ways | 6.6 (3 runs) |
-| delay | Toggles of 0.5 and 0.1 LSB about each trimmed threshold, tap steps at 0.1 LSB overdrive, full-scale step | 21.0 (3 runs) |
-| stability | Middlebrook loop gain of the splitter and of each comparator's follower, at threshold and both range ends | 5.5 (3 runs) |
-| noise | .noise of comparator 4 at its threshold, referred to IIN and integrated from 1 kHz to 10 GHz | 0.5 (3 runs) |
+| adc | Whole core with the logic through d_cosim: supply ramp, calibration, ramp from -0.5 to 8.5 LSB at 1/8 LSB a clock, then a second calibration with 4 uA on the column | 53.1 (7 runs) |
+| trim | Static calibration search with the tap, thresholds bisected at the chosen and at mid code, every DAC swept with its input held | 31.2 (10 runs) |
+| drift | Codes found at one end of supply and temperature, thresholds measured at the other, both ways | 9.2 (3 runs) |
+| delay | Toggles of 0.5 and 0.1 LSB about each trimmed threshold, tap steps at 0.1 LSB overdrive, full-scale step | 29.3 (3 runs) |
+| stability | Middlebrook loop gain of the splitter and of each comparator's follower, at threshold and both range ends | 6.4 (3 runs) |
+| noise | .noise of comparator 4 at its threshold, referred to IIN and integrated from 1 kHz to 10 GHz | 0.6 (3 runs) |
 
-The run of record took 105.7 CPU minutes and 16 minutes on eight cores. The minutes are the
+The run of record took 129.7 CPU minutes and 20 minutes on eight cores. The minutes are the
 summed run times of each bench's single-threaded runs, printed by `python3 -m tacmir.runtimes`
 at the end of .ci/run.
 
