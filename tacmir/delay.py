@@ -154,7 +154,7 @@ def main():
 
     progress("searching the trim codes with the tap")
     codes = calibrate(core)
-    _, _, sources = thresholds(core, codes, WINDOW, return_sources=True)
+    _, _, sources = thresholds(core, codes, WINDOW)
 
     delays, resolutions, decisions, settles = [], [], [], []
     for k in COMPARATORS:

@@ -25,7 +25,7 @@ def main():
         codes = calibrate(core)
         progress(f"converting at {end[0]} V, {end[1]} C")
         core.set_supply(*end)
-        found, lsb = thresholds(core, codes, WINDOW)
+        found, lsb, _ = thresholds(core, codes, WINDOW)
         errors.append(linearity.threshold_error(found, lsb)[0])
         widths.append(linearity.dnl(found)[1])
         direction = "up" if start[0] < end[0] else "down"

@@ -31,8 +31,9 @@ def calibrate(core):
     return codes
 
 
-def thresholds(core, codes, window, return_sources=False):
-    """Each comparator's threshold as the current entering IIN, by bisection of the source."""
+def thresholds(core, codes, window):
+    """Each comparator's threshold as the current entering IIN, by bisection of the source;
+    returns the thresholds, the LSB and the source values at the thresholds."""
     core.set_tap(0)
     core.set_input(True)
     for k in COMPARATORS:
@@ -53,9 +54,7 @@ def thresholds(core, codes, window, return_sources=False):
         found[k] = core.pin_current()
     lsb = core.lsb()
     core.set_iin(0.0)
-    if return_sources:
-        return [found[k] for k in COMPARATORS], lsb, [sources[k] for k in COMPARATORS]
-    return [found[k] for k in COMPARATORS], lsb
+    return [found[k] for k in COMPARATORS], lsb, [sources[k] for k in COMPARATORS]
 
 
 def dac_steps(core, x_levels):
@@ -112,11 +111,11 @@ def main():
     progress("trim codes " + " ".join(f"{codes[k]:05b}" for k in COMPARATORS))
 
     progress("bisecting the trimmed thresholds")
-    trimmed, lsb, sources = thresholds(core, codes, TRIMMED_WINDOW, return_sources=True)
+    trimmed, lsb, sources = thresholds(core, codes, TRIMMED_WINDOW)
     figures["threshold_error_lsb"] = worst_error(trimmed, lsb)
 
     progress("bisecting the thresholds at mid code")
-    untrimmed, _ = thresholds(core, {k: TRIM_MID for k in COMPARATORS}, UNTRIMMED_WINDOW)
+    untrimmed, _, _ = thresholds(core, {k: TRIM_MID for k in COMPARATORS}, UNTRIMMED_WINDOW)
     figures["threshold_error_untrimmed_lsb"] = worst_error(untrimmed, lsb)
 
     progress("sweeping every DAC with x held")
