@@ -6,8 +6,11 @@ CONFIG ?= signoff/tacmir.toml
 BENCH ?= adc
 CORNER ?= tt
 BENCHES := adc trim drift delay stability noise
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+SLICE_GDS := build/gds/slice.gds
 
 include mk/cosim.mk
+include mk/crossings.mk
 
 .PHONY: all build test bench typical signoff clean
 
@@ -35,3 +38,10 @@ signoff: build
 
 clean: cosim-clean
 	rm -rf build/signoff
+
+# Comparator slice layout, drawn from the netlists in ip/
+.PHONY: layout
+layout: $(SLICE_GDS)
+
+$(SLICE_GDS): layout/slice.py layout/slice_netlist.py ip/slice.spice ip/trim_dac.spice ip/fvf_comparator.spice
+	$(KLAYOUT_PYTHON) layout/slice.py

@@ -1,9 +1,10 @@
 * Comparator slice
 .subckt slice n_gate p_gate p_casc trim_bias g1 g2 g4 fvf_bias d0 d1 d2 d3 d4 c vdd vss
 
-* mirror leg, the splitter device's size: 3 um length for 0.8 % sigma at 10 uA, 1.5 um width
-* for a light gate line; no cascode, because x sits at the same voltage at every threshold
-XMNL x n_gate vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* mirror leg, the splitter device's size: 1/2 um, so that eight gates on n_gate settle a tap
+* step within the calibration clock at ss and 0 C, at 1.5 times the mismatch of a 1.5/3 um leg;
+* no cascode, because x sits at the same voltage at every threshold
+XMNL x n_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * two base units, always on; 4/4 um units give 1.5 % sigma at 1 uA, like the tap's
 XMPU1 sb p_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58

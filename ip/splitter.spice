@@ -10,5 +10,5 @@ XMDUM dummy_bias dummy_bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as
 
 * flipped voltage follower; the pedestal, fed into n_gate, is its bias
 XM1 n_gate v_spl tap_in vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM2 tap_in n_gate vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XM2 tap_in n_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends splitter

@@ -1,6 +1,7 @@
 """Static test fixture around the analog core"""
 
 import os
+import re
 
 from tacmir.spice import Session, progress
 
@@ -10,6 +11,66 @@ COMPARATORS = range(1, 8)
 TRIM_MID = 16
 IREF = 8e-6
 IB = 4e-6
+SLICE_LEVEL = "ip/slice.spice"
+
+
+class ProbeError(RuntimeError):
+    pass
+
+
+def subcircuit_body(text, name):
+    """Lines of a subcircuit's definition, or None where the text does not define it."""
+    match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b", text, re.M | re.S | re.I)
+    return match.group(0) if match else None
+
+
+def _nodes(body):
+    nodes = set()
+    for line in body.splitlines():
+        fields = line.split()
+        if fields and not fields[0].startswith(("*", ".")):
+            nodes.update(field.lower() for field in fields[1:] if "=" not in field)
+    return nodes
+
+
+def slice_form(netlist_text):
+    """'extracted' where the cells' netlist holds the slice as one cell, else 'schematic'."""
+    return "extracted" if subcircuit_body(netlist_text, "slice") else "schematic"
+
+
+def slice_probe(netlist_text, k, path, slice_text=None):
+    """Name of a node inside slice k, given by its schematic path (x, xcmp.a). An extracted
+    slice is one flat cell whose labelled nets join the path with underscores."""
+    if slice_form(netlist_text) == "extracted":
+        name = path.replace(".", "_")
+        if name.lower() not in _nodes(subcircuit_body(netlist_text, "slice")):
+            raise ProbeError(f"the extracted slice has no net {name} for {path}")
+        return f"x1.xs{k}.{name}"
+
+    # Follow the path through the schematic slice and the cells' netlist
+    if slice_text is None:
+        with open(os.path.join(ROOT, SLICE_LEVEL)) as stream:
+            slice_text = stream.read()
+    body = subcircuit_body(slice_text, "slice")
+    if body is None:
+        raise ProbeError("no subcircuit slice in the schematic levels")
+    *instances, node = path.split(".")
+    for instance in instances:
+        line = next((line.split() for line in body.splitlines() if line.split()[:1]
+                     and line.split()[0].lower() == instance.lower()), None)
+        if line is None:
+            raise ProbeError(f"no instance {instance} on the path {path}")
+        body = subcircuit_body(netlist_text, line[-1])
+        if body is None:
+            raise ProbeError(f"the netlist has no subcircuit {line[-1]} for {instance}")
+    if node.lower() not in _nodes(body):
+        raise ProbeError(f"no node {node} on the path {path}")
+    return f"x1.xs{k}.{path}"
+
+
+def netlist_text(env):
+    with open(env["netlist"]) as stream:
+        return stream.read()
 
 
 def environment():
@@ -35,10 +96,15 @@ def core_netlist(header, netlist, vdd, extra="", top="tacmir_core", top_extra=""
         return f"V{name} {name} 0 pwl(0 {volts} 1 {volts})"
 
     trims = "\n".join(level(f"trim{bit}", (TRIM_MID >> (bit % 5)) & 1) for bit in range(35))
+
+    # Take the slice from the cells' netlist once it is drawn
+    with open(netlist) as stream:
+        drawn = slice_form(stream.read()) == "extracted"
+    paths = [path for path in UPPER_LEVELS if not (drawn and path == SLICE_LEVEL)]
     controls = "\n".join(level(name, high) for name, high in
                          (("input_en", 0), ("tap_en", 1), ("tap0", 1), ("tap1", 0), ("tap2", 0)))
     trim_nodes = " ".join(f"trim{bit}" for bit in range(35))
-    levels = "\n".join(f".include {os.path.join(ROOT, path)}" for path in UPPER_LEVELS)
+    levels = "\n".join(f".include {os.path.join(ROOT, path)}" for path in paths)
     loads = "\n".join(f"Cc{k} c{k} 0 5f" for k in COMPARATORS)
     return f"""* Tacmir core, static fixture
 .include {header}

@@ -3,7 +3,7 @@
 import math
 import sys
 
-from tacmir.fixture import environment, open_core
+from tacmir.fixture import environment, netlist_text, open_core, slice_probe
 from tacmir.search import bisect
 from tacmir.spice import progress, report
 from tacmir.trim import NOMINAL_LSB
@@ -25,8 +25,9 @@ def integrate(frequency, density):
 
 def main():
     env = environment()
-    core = open_core(env, "noise.log")
     k = COMPARATOR
+    output = f"v({slice_probe(netlist_text(env), k, 'xcmp.b')})"
+    core = open_core(env, "noise.log")
     core.set_tap(0)
     core.set_input(True)
 
@@ -42,7 +43,6 @@ def main():
 
     # The first gain stage's output is linear at threshold; past it the chain only adds gain
     progress("running .noise at the first gain stage's output")
-    output = f"v(x1.xs{k}.xcmp.b)"
     core.session.command("alter @iin[acmag] = 1")
     core.session.command(f"noise {output} iin dec 20 {START_HZ} {STOP_HZ}")
     spectra = [name for name in core.session.plots() if name.startswith("noise")]

@@ -2,9 +2,10 @@
 
 import math
 import re
+import subprocess
 import sys
 
-from tacmir.fixture import COMPARATORS, ROOT, environment, open_core
+from tacmir.fixture import COMPARATORS, ROOT, environment, netlist_text, open_core, slice_form
 from tacmir.search import bisect
 from tacmir.spice import progress
 from tacmir.trim import NOMINAL_LSB
@@ -13,15 +14,18 @@ RANGE_ENDS = (-0.5, 8.5)
 
 # Where each loop is broken: the comparator's follower at its feedback device's gate, the
 # splitter at its follower's gate. The comparator's replica inverter, tied input to output,
-# is a single-stage loop and is not probed.
+# is a single-stage loop and is not probed. The extracted slice is flat, so its follower's
+# gate is the labelled net xcmp_a.
 BREAKS = {
-    "comparator": [("x", "a", 1)],
+    "schematic": [("x", "a", 1)],
+    "extracted": [("x", "xcmp_a", 1)],
     "splitter": [("tap_in", "n_gate", 1)],
 }
-LOOPS = {kind: [gate for _, gate, _ in breaks] for kind, breaks in BREAKS.items()}
-NAMES = {"a": "follower", "n_gate": "splitter"}
+NAMES = {"a": "follower", "xcmp_a": "follower", "n_gate": "splitter"}
 WINDOW = 1.6
 STEPS = 7
+STANDARD_COLUMN = 100e-15
+WIDE_COLUMN = 300e-15
 
 
 class LoopError(RuntimeError):
@@ -35,10 +39,17 @@ def subcircuit(text, name):
     return match.group(0)
 
 
-def break_gates(body, name, breaks):
+def _loop_device(fields, drain, gate, model):
+    if len(fields) < 6 or not fields[0].upper().startswith("X") or model not in fields[5]:
+        return False
+    return fields[2] == gate and {fields[1], fields[3]} in ({drain, "vss"}, {drain, "vdd"})
+
+
+def break_gates(body, name, breaks, model="fet"):
     """Copy a subcircuit with loops broken at device gates. Each break (drain, gate, count)
-    moves the gate of the count devices from drain to a rail gated by gate to a new port brk_GATE,
-    and brings gate out as a port where it is not one already."""
+    moves the gate of the count devices between drain and a rail, gated by gate, to a new
+    port brk_GATE, and brings gate out as a port where it is not one already. Drain and
+    source may stand in either order, as an extraction writes them."""
     lines = body.splitlines()
     header = lines[0].split()
     if header[1] != name:
@@ -48,8 +59,7 @@ def break_gates(body, name, breaks):
         found = 0
         for index, line in enumerate(lines):
             fields = line.split()
-            if (len(fields) > 5 and fields[0].upper().startswith("X") and fields[1] == drain
-                    and fields[2] == gate and fields[3] in ("vss", "vdd") and "fet" in fields[5]):
+            if _loop_device(fields, drain, gate, model):
                 fields[2] = f"brk_{gate}"
                 lines[index] = " ".join(fields)
                 found += 1
@@ -61,25 +71,24 @@ def break_gates(body, name, breaks):
     return "\n".join(lines)
 
 
+def loop_gates(form, target):
+    """Gates at which target's loops are broken, for a slice form from slice_form."""
+    if str(target) == "splitter":
+        return [gate for _, gate, _ in BREAKS["splitter"]]
+    return [gate for _, gate, _ in BREAKS[form]]
+
+
 def probe_nodes(gates):
     return " ".join(f"brk_{gate} {gate}" for gate in gates)
 
 
-def probed_levels(core_text, slice_text, target):
-    """Upper levels with the loops of target ('splitter' or a slice number) brought out to
-    core ports probe_brk_GATE and probe_GATE."""
-    gates = LOOPS["splitter" if str(target) == "splitter" else "comparator"]
-    outer = " ".join(f"probe_brk_{gate} probe_{gate}" for gate in gates)
+def outer_nodes(gates):
+    return " ".join(f"probe_brk_{gate} probe_{gate}" for gate in gates)
 
-    slice_probe = slice_text.replace(".subckt slice ", ".subckt slice_probe ", 1)
-    slice_probe = re.sub(r"^\.ends.*$", ".ends slice_probe", slice_probe, flags=re.M)
-    head, rest = slice_probe.split("\n", 1)
-    rest, count = re.subn(r"^(XCMP\s.*?)\bfvf_comparator\s*$",
-                          rf"\1{probe_nodes(LOOPS['comparator'])} fvf_comparator_probe", rest, flags=re.M)
-    if count != 1:
-        raise LoopError("no comparator instance XCMP in the slice")
-    slice_probe = head + " " + probe_nodes(LOOPS["comparator"]) + "\n" + rest
 
+def probed_core(core_text, target, gates):
+    """Copy of the core with the loops of target ('splitter' or a slice number) brought out
+    to ports probe_brk_GATE and probe_GATE. Every other line, wire estimates included, is kept."""
     core_probe = core_text.replace(".subckt tacmir_core ", ".subckt tacmir_core_probe ", 1)
     core_probe = re.sub(r"^\.ends.*$", ".ends tacmir_core_probe", core_probe, flags=re.M)
     head, rest = core_probe.split("\n", 1)
@@ -88,24 +97,48 @@ def probed_levels(core_text, slice_text, target):
         rest, count = re.subn(r"^(XSPL\s.*?)\bsplitter\s*$", r"\1probe_brk_n_gate splitter_probe", rest, flags=re.M)
         rest = "Vprobe_n_gate probe_n_gate n_gate 0\n" + rest
     else:
-        rest, count = re.subn(rf"^(XS{target}\s.*?)\bslice\s*$", rf"\1{outer} slice_probe", rest, flags=re.M)
+        rest, count = re.subn(rf"^(XS{target}\s.*?)\bslice\s*$", rf"\1{outer_nodes(gates)} slice_probe", rest,
+                              flags=re.M)
     if count != 1:
         raise LoopError(f"no instance for {target} in the core")
-    return slice_probe, head + " " + outer + "\n" + rest
+    return head + " " + outer_nodes(gates) + "\n" + rest
 
 
-def loop_netlist(target):
-    """Extra lines for the fixture: probe copies of the blocks and the injection sources."""
-    cells = open(environment()["netlist"]).read()
-    comparator = break_gates(subcircuit(cells, "fvf_comparator"), "fvf_comparator", BREAKS["comparator"])
+def probed_levels(core_text, slice_text, target):
+    """Schematic upper levels with the loops of target brought out: a slice copy whose
+    comparator is the probe copy, and the core copy from probed_core."""
+    slice_probe = slice_text.replace(".subckt slice ", ".subckt slice_probe ", 1)
+    slice_probe = re.sub(r"^\.ends.*$", ".ends slice_probe", slice_probe, flags=re.M)
+    head, rest = slice_probe.split("\n", 1)
+    rest, count = re.subn(r"^(XCMP\s.*?)\bfvf_comparator\s*$",
+                          rf"\1{probe_nodes(loop_gates('schematic', 1))} fvf_comparator_probe", rest, flags=re.M)
+    if count != 1:
+        raise LoopError("no comparator instance XCMP in the slice")
+    slice_probe = head + " " + probe_nodes(loop_gates("schematic", 1)) + "\n" + rest
+    return slice_probe, probed_core(core_text, target, loop_gates("schematic", target))
+
+
+def loop_netlist(cells, target, core_text=None, slice_text=None):
+    """Extra lines for the fixture: probe copies of the blocks and the injection sources.
+    The upper levels default to the project's own in ip/."""
+    if core_text is None:
+        core_text = subcircuit(open(f"{ROOT}/ip/tacmir_core.spice").read(), "tacmir_core")
+    form = slice_form(cells)
     splitter = break_gates(subcircuit(cells, "splitter"), "splitter", BREAKS["splitter"])
-    slice_text = subcircuit(open(f"{ROOT}/ip/slice.spice").read(), "slice")
-    core_text = subcircuit(open(f"{ROOT}/ip/tacmir_core.spice").read(), "tacmir_core")
-    slice_probe, core_probe = probed_levels(core_text, slice_text, target)
-    gates = LOOPS["splitter" if str(target) == "splitter" else "comparator"]
+
+    # Break the flat slice itself once it is extracted, else its comparator
+    if form == "extracted":
+        slice_probe = break_gates(subcircuit(cells, "slice"), "slice", BREAKS["extracted"], model="nfet")
+        blocks = [splitter, slice_probe, probed_core(core_text, target, loop_gates(form, target))]
+    else:
+        if slice_text is None:
+            slice_text = subcircuit(open(f"{ROOT}/ip/slice.spice").read(), "slice")
+        comparator = break_gates(subcircuit(cells, "fvf_comparator"), "fvf_comparator", BREAKS["schematic"])
+        blocks = [comparator, splitter, *probed_levels(core_text, slice_text, target)]
+
     sources = "\n".join(f"Vinj_{gate} probe_brk_{gate} probe_{gate} dc 0 ac 0\n"
-                        f"Iinj_{gate} 0 probe_brk_{gate} dc 0 ac 0" for gate in gates)
-    return "\n".join([comparator, splitter, slice_probe, core_probe, sources])
+                        f"Iinj_{gate} 0 probe_brk_{gate} dc 0 ac 0" for gate in loop_gates(form, target))
+    return "\n".join(blocks + [sources])
 
 
 def return_ratio(session, gate):
@@ -130,6 +163,8 @@ def phase_margin(frequency, gain):
     if len(gain) < 2 or len(frequency) != len(gain) or any(g != g for g in gain):
         raise LoopError("loop gain record empty, short or not a number")
     magnitude = [abs(g) for g in gain]
+    if magnitude[-1] >= 1:
+        raise LoopError(f"loop gain still {magnitude[-1]:.3g} at {frequency[-1]:.3g} Hz, the end of the sweep")
     crossings = [i for i in range(len(magnitude) - 1) if magnitude[i] >= 1 > magnitude[i + 1]]
     if not crossings:
         return None, magnitude[0]
@@ -152,16 +187,13 @@ def phase_margin(frequency, gain):
 
 def main():
     env = environment()
-    targets = ["splitter"] + list(COMPARATORS)
-    figures = {}
-    margins = []
-    open_points = 0
-    # One netlist with every probe would change every loop at once, so each loop gets its
-    # own session in a child process
     if len(sys.argv) > 1:
         return measure(env, sys.argv[1])
-    import subprocess
-    for target in targets:
+
+    # One netlist with every probe would change every loop at once, so each loop gets its
+    # own session in a child process
+    figures = {}
+    for target in ["splitter"] + list(COMPARATORS):
         progress(f"measuring the loop of {'the splitter' if target == 'splitter' else f'comparator {target}'}")
         result = subprocess.run([sys.executable, "-m", "tacmir.stability", str(target)],
                                 capture_output=True, text=True)
@@ -171,27 +203,34 @@ def main():
         for line in result.stdout.splitlines():
             name, value = [part.strip() for part in line.split("=")]
             figures[name] = float(value)
-            if name.startswith("margin_"):
-                margins.append(float(value))
-            if name.startswith("open_"):
-                open_points += int(float(value))
+
+    # Report every margin and the worst of them, both columns included
+    margins = {name: value for name, value in figures.items() if name.startswith("margin_")}
     if not margins:
         raise LoopError("no loop had a unity crossing")
-    for name, value in figures.items():
-        if name.startswith("margin_"):
-            print(f"{name}_deg = {value:.4g}")
-    print(f"phase_margin_deg = {min(margins):.4g}")
-    print(f"open_points = {open_points}")
+    for name, value in margins.items():
+        print(f"{name}_deg = {value:.4g}")
+    print(f"phase_margin_deg = {min(margins.values()):.4g}")
+    print(f"open_points = {sum(int(value) for name, value in figures.items() if name.startswith('open_'))}")
     return 0
 
 
+def column_label(farads):
+    return f"{round(farads * 1e15)}f"
+
+
 def measure(env, target):
-    gates = LOOPS["splitter" if target == "splitter" else "comparator"]
-    outer = " ".join(f"probe_brk_{gate} probe_{gate}" for gate in gates)
-    core = open_core(env, f"stability_{target}.log", loop_netlist(target), top="tacmir_core_probe", top_extra=outer)
+    cells = netlist_text(env)
+    form = slice_form(cells)
+    gates = loop_gates(form, target)
+    progress(f"breaking the loop of {target} in the {form} slice")
+    core = open_core(env, f"stability_{target}.log", loop_netlist(cells, target), top="tacmir_core_probe",
+                     top_extra=outer_nodes(gates))
     points = {"low": RANGE_ENDS[0] * NOMINAL_LSB, "high": RANGE_ENDS[1] * NOMINAL_LSB}
     core.set_tap(0)
     core.set_input(True)
+
+    # Find the comparator's threshold, or take the splitter at mid-range on both columns
     if target != "splitter":
         k = int(target)
 
@@ -202,20 +241,28 @@ def measure(env, target):
 
         low, high = bisect(is_high, (k - WINDOW) * NOMINAL_LSB, (k + WINDOW) * NOMINAL_LSB, STEPS)
         points["threshold"] = (low + high) / 2
+        columns = [STANDARD_COLUMN]
     else:
         points["middle"] = 4 * NOMINAL_LSB
-    for name, amps in points.items():
-        core.set_iin(amps)
-        core.op()
-        for gate in gates:
-            frequency, gain = return_ratio(core.session, gate)
-            margin, dc_gain = phase_margin(frequency, gain)
-            label = f"{target}_{NAMES[gate]}_{name}" if target != "splitter" else f"splitter_{name}"
-            progress(f"  {label}: dc loop gain {dc_gain:.3g}, margin {margin}")
-            if margin is None:
-                print(f"open_{label} = 1")
-            else:
-                print(f"margin_{label} = {margin:.6g}")
+        columns = [STANDARD_COLUMN, WIDE_COLUMN]
+
+    for column in columns:
+        core.session.command(f"alter cin = {column!r}")
+        for name, amps in points.items():
+            core.set_iin(amps)
+            core.op()
+            for gate in gates:
+                frequency, gain = return_ratio(core.session, gate)
+                margin, dc_gain = phase_margin(frequency, gain)
+                if target == "splitter":
+                    label = f"splitter_{name}_{column_label(column)}"
+                else:
+                    label = f"{target}_{NAMES[gate]}_{name}"
+                progress(f"  {label}: dc loop gain {dc_gain:.3g}, margin {margin}")
+                if margin is None:
+                    print(f"open_{label} = 1")
+                else:
+                    print(f"margin_{label} = {margin:.6g}")
     core.session.close()
     return 0
 

@@ -5,6 +5,7 @@ import math
 import numpy as np
 import pytest
 
+from tacmir import delay
 from tacmir.delay import MeasureError, crossing, edge_delay, level_at, settling
 
 NS = 1e-9
@@ -189,3 +190,111 @@ def test_edge_delay_output_must_switch_before_the_next_edge():
     record, _, _ = toggle_record()
     with pytest.raises(MeasureError):
         edge_delay(record, 3, 20.5 * NS, 80 * NS, VDD, False)
+
+
+# Range-end steps: seven outputs on one grid, a window from 5 to 45 ns
+def outputs(changes, start_code, step=0.01 * NS, stop=90 * NS):
+    """Outputs that start at start_code's thermometer and switch in 0.2 ns at the given
+    (ns, k, high) changes."""
+    levels = {k: [(0, VDD if k <= start_code else 0.0)] for k in range(1, 8)}
+    for time, k, high in sorted(changes):
+        last = levels[k][-1][1]
+        levels[k] += [(time - 0.1, last), (time + 0.1, VDD if high else 0.0)]
+    for k in levels:
+        levels[k].append((stop / NS, levels[k][-1][1]))
+    grid, *values = piecewise(*[levels[k] for k in range(1, 8)], step=step, stop=stop)
+    record = {"time": grid}
+    record.update({f"v(c{k})": values[k - 1] for k in range(1, 8)})
+    return record
+
+
+def test_final_states_take_the_last_output_to_settle():
+    # Step from code 0 to 3: c1 at 12 ns, c3 at 30 ns, c2 at 21 ns with a glitch on c5
+    record = outputs([(12, 1, True), (30, 3, True), (21, 2, True), (24, 5, True), (26, 5, False)], 0)
+    held, right = delay.final_states(record, 5 * NS, 45 * NS, VDD, 3)
+    assert right
+    assert held == pytest.approx(25 * NS, abs=0.02 * NS)
+
+
+@pytest.mark.parametrize("first, second", [(14, 33), (33, 14)])
+def test_final_states_in_either_order(first, second):
+    record = outputs([(first, 1, True), (second, 2, True)], 0)
+    held, right = delay.final_states(record, 5 * NS, 45 * NS, VDD, 2)
+    assert right
+    assert held == pytest.approx(28 * NS, abs=0.02 * NS)
+
+
+def test_final_states_falling_step():
+    # From code 7 down to 2: the outputs fall, the last (c3) at 37.5 ns
+    record = outputs([(10, k, False) for k in (4, 5, 6, 7)] + [(37.5, 3, False)], 7)
+    held, right = delay.final_states(record, 5 * NS, 45 * NS, VDD, 2)
+    assert right
+    assert held == pytest.approx(32.5 * NS, abs=0.02 * NS)
+
+
+@pytest.mark.parametrize("changes, code", [
+    ([(12, 1, True), (14, 2, True)], 3),
+    ([(12, 1, True), (14, 2, True), (20, 3, True)], 2),
+    ([(12, 1, True), (44, 2, True), (44.5, 2, False)], 2),
+])
+def test_wrong_final_state_is_not_a_delay(changes, code):
+    # A missing, an extra and a late-dropped output all end wrong
+    record = outputs(changes, 0)
+    _, right = delay.final_states(record, 5 * NS, 45 * NS, VDD, code)
+    assert not right
+
+
+def test_final_states_without_a_change():
+    held, right = delay.final_states(outputs([], 4), 5 * NS, 45 * NS, VDD, 4)
+    assert right and held == 0
+
+
+def test_final_states_ignore_changes_outside_the_window():
+    record = outputs([(3, 1, True), (50, 2, True)], 0)
+    held, right = delay.final_states(record, 5 * NS, 45 * NS, VDD, 1)
+    assert right and held == 0
+
+
+def test_chain_holds_each_level_one_clock():
+    flat = [value for point in delay.chain([-0.5e-6, 3.25e-6, 8.5e-6]) for value in point]
+    wanted = [0.0, -0.5e-6, 5 * NS, -0.5e-6, 6 * NS, 3.25e-6, 45 * NS, 3.25e-6, 46 * NS, 8.5e-6, 1.0, 8.5e-6]
+    assert flat == pytest.approx(wanted, abs=1e-18)
+
+
+def test_step_plan_levels_and_codes():
+    lsb = delay.NOMINAL_LSB
+    plan = delay.step_plan(3.1e-6, 3)
+    levels = [round(level / lsb, 3) for level, _, _ in plan]
+    assert levels == [-0.5, 3.35, 8.5, 2.85, -0.5, 3.2, 8.5, 3.0, 2.6, 3.6, 2.6, 3.2, 3.6, 3.0]
+    assert [kind for _, kind, _ in plan] == ["start", "range", "end", "range", "end", "range_01", "end",
+                                             "range_01", "hold", "delay", "delay", "resolution", "hold",
+                                             "resolution"]
+    assert [code for _, _, code in plan] == [0, 3, 7, 2, 0, 3, 7, 2, 2, 3, 2, 3, 3, 2]
+
+
+def test_measure_plan_times_each_window():
+    # Two windows: -0.5 to code 1 (c1 up at 20 ns) and then up to 8.5 (unmeasured)
+    lsb = delay.NOMINAL_LSB
+    plan = [(-0.5 * lsb, "start", 0), (1.25 * lsb, "range", 1), (8.5 * lsb, "end", 7)]
+    changes = [(20, 1, True)] + [(50, k, True) for k in range(2, 8)]
+    found = delay.measure_plan(outputs(changes, 0), 1, plan, VDD)
+    assert found["range"] == pytest.approx([15 * NS], abs=0.02 * NS)
+
+
+def test_measure_plan_marks_a_wrong_end():
+    lsb = delay.NOMINAL_LSB
+    plan = [(-0.5 * lsb, "start", 0), (1.25 * lsb, "range", 1)]
+    found = delay.measure_plan(outputs([(20, 1, True), (30, 2, True)], 0), 1, plan, VDD)
+    assert found["range"] == [None]
+
+
+@pytest.mark.parametrize("times, worst, wrong", [
+    ([12e-9, 31e-9, 20e-9], 31.0, 0),
+    ([31e-9, 12e-9], 31.0, 0),
+    ([12e-9, None, 20e-9], None, 1),
+    ([None, None], None, 2),
+])
+def test_worst_step(times, worst, wrong):
+    found, count = delay.worst_step(times, "range_step")
+    assert count == wrong
+    assert found == (None if worst is None else pytest.approx(worst))

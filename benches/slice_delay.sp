@@ -1,0 +1,124 @@
+* Comparator slice delay at 0.5 LSB overdrive
+
+* Timing: the column sits 0.5 LSB below the slice's own threshold, steps to 0.5 LSB above it
+* at 20 ns with a 1 ns edge, and back at 80 ns. Each delay runs from the gate line's midpoint
+* crossing to c at VDD/2.
+
+* Blocks that drive the slice's lines in the core
+.include ip/splitter.spice
+.include ip/reference.spice
+.include ip/bias.spice
+.include ip/trim_dac.spice
+.include ip/fvf_comparator.spice
+.include ip/slice.spice
+
+* Supply
+Vvdd vdd 0 {vdd}
+
+* Column input through the standard source; Iin is set by the search, Istep toggles about it
+Iin 0 iin_s dc 4u
+Istep 0 iin_s pulse(-0.5u 0.5u 20n 1n 1n 59n 200n)
+Rin iin_s 0 10meg
+Cin iin_s 0 100f
+Viin iin_s iin 0
+
+* Reference current drawn from IREF, and IB, through the same source
+Iref iref_s 0 8u
+Riref iref_s 0 10meg
+Ciref iref_s 0 100f
+Viref iref iref_s 0
+Iib 0 ib_s 4u
+Rib ib_s 0 10meg
+Cib ib_s 0 100f
+Vib ib_s ib 0
+
+* Shared blocks, converting: input steered to the splitter, tap off
+XREF iref 0 0 0 0 tap_in n_gate p_casc trim_bias1 trim_bias2 trim_bias3 trim_bias4 trim_bias5
++ trim_bias6 trim_bias7 vdd 0 reference
+XBIAS ib v_spl dummy_bias fvf_bias1 fvf_bias2 fvf_bias3 fvf_bias4 fvf_bias5 fvf_bias6 fvf_bias7
++ vdd 0 bias
+XSPL iin tap_in dummy_bias n_gate v_spl vdd 0 vdd 0 splitter
+
+* The column of seven slices, groups strapped to k and every trim at mid code; slice 4 is timed
+* and the others load the gate and bias lines as in the core
+XS1 n_gate iref p_casc trim_bias1 p_casc vdd vdd fvf_bias1 0 0 0 0 vdd c1 vdd 0 slice
+XS2 n_gate iref p_casc trim_bias2 vdd p_casc vdd fvf_bias2 0 0 0 0 vdd c2 vdd 0 slice
+XS3 n_gate iref p_casc trim_bias3 p_casc p_casc vdd fvf_bias3 0 0 0 0 vdd c3 vdd 0 slice
+XS4 n_gate iref p_casc trim_bias4 vdd vdd p_casc fvf_bias4 0 0 0 0 vdd c vdd 0 slice
+XS5 n_gate iref p_casc trim_bias5 p_casc vdd p_casc fvf_bias5 0 0 0 0 vdd c5 vdd 0 slice
+XS6 n_gate iref p_casc trim_bias6 vdd p_casc p_casc fvf_bias6 0 0 0 0 vdd c6 vdd 0 slice
+XS7 n_gate iref p_casc trim_bias7 p_casc p_casc p_casc fvf_bias7 0 0 0 0 vdd c7 vdd 0 slice
+
+* Comparator outputs loaded like the logic's inputs
+Cc1 c1 0 5f
+Cc2 c2 0 5f
+Cc3 c3 0 5f
+Cc c 0 5f
+Cc5 c5 0 5f
+Cc6 c6 0 5f
+Cc7 c7 0 5f
+
+.control
+set num_threads=1
+save v(n_gate) v(c) v(vdd)
+
+* Bracket the threshold between 2 and 6 uA; Istep holds -0.5 uA during an operating point.
+* Each op opens a new plot, so the search keeps its state in shell variables.
+set low = 2e-6
+set high = 6e-6
+alter iin dc = $low
+op
+let level = v(vdd) / 2
+set half = "$&level"
+if v(c) > $half
+  echo "threshold below the search window"
+  quit 1
+end
+alter iin dc = $high
+op
+if v(c) < $half
+  echo "threshold above the search window"
+  quit 1
+end
+
+* Bisect the column current to 1 nA
+repeat 12
+  let middle = ($low + $high) / 2
+  set middle = "$&middle"
+  alter iin dc = $middle
+  op
+  if v(c) > $half
+    set high = $middle
+  else
+    set low = $middle
+  end
+end
+let threshold_ua = (($low + $high) / 2 - 0.5e-6) * 1e6
+print threshold_ua
+
+* Centre the toggle on the threshold
+let centre = ($low + $high) / 2 - 0.5e-6
+set centre = "$&centre"
+alter iin dc = $centre
+tran 0.05n 140n 0 0.1n
+
+* Gate-line midpoints from the settled levels on either side of each edge
+meas tran gate_low find v(n_gate) at=19.5n
+meas tran gate_high find v(n_gate) at=79.5n
+let gate_middle = (gate_low + gate_high) / 2
+meas tran gate_rise when v(n_gate)=$&gate_middle rise=1 from=19.5n to=79.5n
+meas tran gate_fall when v(n_gate)=$&gate_middle fall=1 from=79.5n to=139.5n
+meas tran out_rise when v(c)=$half rise=1 from=19.5n to=79.5n
+meas tran out_fall when v(c)=$half fall=1 from=79.5n to=139.5n
+let delay_rise_ns = (out_rise - gate_rise) * 1e9
+let delay_fall_ns = (out_fall - gate_fall) * 1e9
+if delay_rise_ns > delay_fall_ns
+  let delay_ns = delay_rise_ns
+else
+  let delay_ns = delay_fall_ns
+end
+print delay_rise_ns
+print delay_fall_ns
+print delay_ns
+.endc
+.end

@@ -1,0 +1,32 @@
+# Corner crossings, hysteresis and settling, outside CI
+
+JOBS ?= 6
+CROSSINGS_DIR ?= build/crossings
+CROSSINGS_CONFIG := $(CROSSINGS_DIR)/tacmir.toml
+CROSSINGS_CORNERS := ss_hot,ff_hot_low,ff_cold_high,sf,fs,ss_cold_passives_low
+SETTLING_CORNERS ?= tt,ss_cold,ss_hot
+
+.PHONY: crossings hysteresis settling crossings-config
+
+crossings-config:
+	$(PYTHON) -m tacmir.crossings config $(CROSSINGS_CONFIG)
+
+# Every block bench and the hysteresis sweep at each crossing, hysteresis at typical too
+crossings: build crossings-config
+	$(PYTHON) -m tacmir.crossings run --config $(CROSSINGS_CONFIG) --folder $(CROSSINGS_DIR)/runs \
+		--corners $(CROSSINGS_CORNERS) --benches adc,delay,hysteresis,trim,stability --extra tt.hysteresis --jobs $(JOBS)
+	$(PYTHON) -m tacmir.crossings report --folder $(CROSSINGS_DIR)/runs --out doc/crossings.rst \
+		--command "make crossings"
+
+# The hysteresis sweep alone, at typical and each crossing
+hysteresis: crossings-config
+	$(PYTHON) -m tacmir.crossings run --config $(CROSSINGS_CONFIG) --folder $(CROSSINGS_DIR)/hysteresis \
+		--corners tt,$(CROSSINGS_CORNERS) --benches hysteresis --jobs $(JOBS)
+	$(PYTHON) -m tacmir.crossings hysteresis --folder $(CROSSINGS_DIR)/hysteresis --corners tt,$(CROSSINGS_CORNERS)
+
+# Full-scale step time against column capacitance
+settling: crossings-config
+	$(PYTHON) -m tacmir.crossings run --config $(CROSSINGS_CONFIG) --folder $(CROSSINGS_DIR)/settling \
+		--corners $(SETTLING_CORNERS) --benches settling --jobs $(JOBS)
+	$(PYTHON) -m tacmir.settling table --folder $(CROSSINGS_DIR)/settling --corners $(SETTLING_CORNERS) \
+		--out doc/settling.rst --command "make settling"
