@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG ?= signoff/tacmir.toml
 BENCH ?= adc
 CORNER ?= tt
-BENCHES := adc trim drift delay stability noise
+BENCHES := adc adc300 trim drift delay stability noise
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SLICE_GDS := build/gds/slice.gds
 
@@ -16,7 +16,7 @@ include mk/crossings.mk
 
 all: build
 
-build: cosim
+build: cosim layout
 
 test: build
 	$(PYTHON) -m pytest -v tests
@@ -37,7 +37,7 @@ signoff: build
 	$(SIGNOFF) run $(CONFIG)
 
 clean: cosim-clean
-	rm -rf build/signoff
+	rm -rf build/signoff build/gds
 
 # Comparator slice layout, drawn from the netlists in ip/
 .PHONY: layout

@@ -80,12 +80,41 @@ The DAC keeps its half step, which centres the trim range at about +-0.97 LSB, a
 reference adds a half step (Iref/256) to the tap while the tap is enabled. The search then
 ends within half a step of the tap on either side.
 
-Comparator input collapses at the range ends
---------------------------------------------
+Comparator follower collapsed after a step down
+-----------------------------------------------
 
-Open. The follower is biased at 3.4 uA, so when the net current drawn from a slice's input
-exceeds that (IIN above about k + 3.4 LSB) the feedback device turns off and the input
-falls to about 0.15 V. Conversion stays correct, and the full-scale step still settles in
-the run of record, but recovery from the collapsed state costs time. A clamp or a larger
-bias is to be chosen with the corners work; the delay bench prints the lowest input
-voltage.
+The follower was biased at 3.4 uA. Slice 1 must absorb about 8.5 uA net from its input at
+the top of the range, so above about k + 3.4 LSB the feedback device turned off and x fell
+to about 0.15 V, with node a near 0.15 V and b pinned near the rail. A ramp and a full-scale
+step to -0.5 uA hid it because their final overdrive is large, but a step from the top of
+the range to 0.25 LSB past a lower threshold needed about 40 ns to recover at ss, 1.62 V and
+0 C, and independent samples at 25 MS/s came out wrong. The follower and both first-stage
+bias copies now run at 11.5 to 13.5 uA (18/3 um PMOS copies of the 2 uA bias), and the
+follower device is 3.78/0.15 um, at its replica's current density, so that x still sits at
+the wide diode's voltage. The lowest x in the delay bench's range steps is now 0.624 V at
+ss_cold against the 0.45 V limit (schematic slice with wire estimates, delay bench at
+ss_cold).
+
+Tap decision too slow at ss and 0 C
+-----------------------------------
+
+After a tap step in calibration the gate line settled in 12.5 ns and the comparator then
+needed about 23 ns for 0.1 LSB at 1.62 V and 0 C, 37.6 ns in all against 35 ns (schematic).
+The mirror legs and the splitter's diode device went from 1.5/3 um to 1/2 um, which lightens
+the gate line at 1.5 times the mismatch of the longer leg, well inside the trim range. The
+first gain stage keeps two copies of the feedback current instead of four, because the wider
+bias copies would otherwise load node b with their drains, and its load resistor is halved
+to 50 um. The tap bench now stands in the calibration condition, with the column on the
+dummy diode, and gives 32.4 ns at ss_cold (schematic slice with wire estimates, delay bench).
+
+First extracted slice four times slower than its schematic
+----------------------------------------------------------
+
+In the first drawing of the slice the inverter chain stood apart from the gain stage and
+the comparator's nets ran along long tracks. Extracted, the gain stage's output (node b)
+carried up to 68 fF of wire, and the comparator's delay at 0.5 LSB was 32.9 ns at typical against 8.2 ns on the
+schematic. Node b is a high-impedance node held near the inverter's trip point by a 47 kOhm
+load, so every femtofarad there costs delay. The inverter chain is now drawn next to the
+gain stage, both transistor rows face one routing channel, and the probed high-impedance
+nets are kept apart from the other tracks. The extracted slice gives 7.43 ns at typical and
+13.56 ns at ss_cold against 15 ns (slice configuration, three corners).

@@ -1,5 +1,6 @@
 """Run time of each bench in a sign-off run"""
 
+import glob
 import os
 import sys
 
@@ -30,13 +31,31 @@ def bench_minutes(spec_folder):
     return totals
 
 
+def spec_folders(signoff_folder, configurations):
+    """Each configuration's spec folder and each of its faults' reruns, labelled."""
+    folders = []
+    for name in configurations:
+        main = os.path.join(signoff_folder, name, "spec")
+        if not os.path.isdir(main):
+            raise SystemExit(f"runtimes: no folder {main}")
+        folders.append((name, main))
+        for fault in sorted(glob.glob(os.path.join(signoff_folder, name, "faults", "*", "run", "spec"))):
+            folders.append((f"{name} fault {fault.split(os.sep)[-3]}", fault))
+    return folders
+
+
 def main():
-    folder = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/tacmir/spec"
-    totals = bench_minutes(folder)
-    print("bench      runs  minutes")
-    for bench, (runs, minutes) in totals.items():
-        print(f"{bench:10s} {runs:4d}  {minutes:7.1f}")
-    print(f"{'total':10s} {sum(r for r, _ in totals.values()):4d}  {sum(m for _, m in totals.values()):7.1f}")
+    signoff_folder = sys.argv[1] if len(sys.argv) > 1 else "build/signoff"
+    configurations = sys.argv[2:] or ["tacmir", "slice"]
+    grand_runs = 0
+    grand_minutes = 0.0
+    print(f"{'configuration':40s} {'bench':12s} runs  minutes")
+    for label, folder in spec_folders(signoff_folder, configurations):
+        for bench, (runs, minutes) in bench_minutes(folder).items():
+            print(f"{label:40s} {bench:12s} {runs:4d}  {minutes:7.1f}")
+            grand_runs += runs
+            grand_minutes += minutes
+    print(f"{'total':40s} {'':12s} {grand_runs:4d}  {grand_minutes:7.1f}")
     return 0
 
 

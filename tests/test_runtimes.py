@@ -4,7 +4,7 @@ import os
 
 import pytest
 
-from tacmir.runtimes import bench_minutes
+from tacmir.runtimes import bench_minutes, spec_folders
 
 
 def make_run(folder, start, end):
@@ -36,3 +36,17 @@ def test_run_without_command_file_fails(tmp_path):
     open(folder / "run.log", "w").close()
     with pytest.raises(SystemExit, match="no command file"):
         bench_minutes(str(tmp_path))
+
+
+def test_faults_are_counted_with_their_configuration(tmp_path):
+    # Give the slice one run of its own and one in a fault's rerun
+    make_run(tmp_path / "slice" / "spec" / "slice_delay" / "tt", 100, 160)
+    make_run(tmp_path / "slice" / "faults" / "slip" / "run" / "spec" / "slice_delay" / "tt", 200, 320)
+    folders = spec_folders(str(tmp_path), ["slice"])
+    assert [label for label, _ in folders] == ["slice", "slice fault slip"]
+    assert bench_minutes(folders[1][1])["slice_delay"] == (1, pytest.approx(2.0))
+
+
+def test_missing_configuration_fails(tmp_path):
+    with pytest.raises(SystemExit, match="no folder"):
+        spec_folders(str(tmp_path), ["tacmir"])
