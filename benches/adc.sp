@@ -6,8 +6,9 @@
 * starts at -0.5 LSB one edge before that and climbs 1/8 LSB per clock to 8.5 LSB at
 * 6200 ns. From 6201 ns the column takes 71 independent levels, one every clock, each
 * 1 ns after a rising edge; the last is sampled on the edge at 9040 ns. Reset falls again
-* at 9130 ns with 4 uA held on the column and is released at 9250 ns for the second
-* calibration, due at 11080 ns.
+* at 9130 ns with 4.5 uA held on the column and is released at 9250 ns for the second
+* calibration, due at 11080 ns. The held current is a code centre, so the code shown with
+* cal_done is 4 whatever the trimmed thresholds.
 
 * Levels above the leaf blocks
 .include ip/slice.spice
@@ -37,7 +38,7 @@ Iin 0 iin_s pwl(0 0 3281n 0 3282n -0.5u 3320n -0.5u 6200n 8.5u
 + 8601n -0.5u 8602n 1.5u 8641n 1.5u 8642n 0.5u 8681n 0.5u 8682n -0.5u 8721n -0.5u 8722n 0.5u
 + 8761n 0.5u 8762n 1.5u 8801n 1.5u 8802n 2.5u 8841n 2.5u 8842n 3.5u 8881n 3.5u 8882n 4.5u
 + 8921n 4.5u 8922n 5.5u 8961n 5.5u 8962n 6.5u 9001n 6.5u 9002n 7.5u
-+ 9130n 7.5u 9131n 4u 11160n 4u)
++ 9130n 7.5u 9131n 4.5u 11160n 4.5u)
 Rin iin_s 0 10meg
 Cin iin_s 0 100f
 Viin iin_s iin 0

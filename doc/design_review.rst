@@ -40,7 +40,7 @@ First review
      - serious
      - NMOS steering pair into the splitter or a dummy diode at the same voltage. The
        follower splitter holds its input near 0.57 V, so the switch has about 1 V of drive.
-     - adc bench: busy_trim_mismatches (4 uA held through calibration), first_code;
+     - adc bench: busy_trim_mismatches (a mid-range current held through calibration), first_code;
        ss and cold crossing *not run yet*
    * - 4
      - The search's quantisation is one-sided and the bench shunts bias the pin currents.
@@ -129,3 +129,103 @@ Second review
        capture B on edge n+2. The first conversion is sampled on edge 45 and shown with
        CAL_DONE on edge 46.
      - adc bench: project row first_code; logic testbench *not run yet*
+
+Review of the first circuit
+---------------------------
+
+The first complete circuit converted a slow ramp at every corner with mismatch. A compute-in-memory
+column gives a new, independent current every clock, and that case was reviewed next, with
+the slice then drawn and extracted. Unless a row says otherwise, figures are from the
+extracted slice in the whole core, at ss_cold, in the delay bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - After a step down from the top of the range the lower slices' followers collapse
+       (x near 0.16 V, node a near 0.15 V, b pinned near the rail) and take about 40 ns to
+       recover, so the next sample 0.1 to 0.25 LSB from a threshold, or the first code when
+       CAL_DONE rises with a mid-range column, comes out wrong.
+     - serious
+     - The follower and both first-stage bias copies run at 11.5 to 13.5 uA, above the
+       8.5 uA that slice 1 must absorb. The lowest x over every range-end and full-scale
+       step is 0.619 V.
+     - delay bench: project rows x_window, range_step and the printed range_step_01; adc
+       bench: project row busy_first_code (4.5 uA held through calibration)
+   * - 2
+     - Independent samples, one a clock at 25 MS/s, at the code centres and across the
+       full range both ways, fail at ss_cold although the ramp passes.
+     - serious
+     - Fixes 1 and 4. The range-end step to 0.25 LSB past each trimmed threshold settles in
+       30.9 ns against 38 ns.
+     - adc bench: project row sample_errors (71 samples, every corner, 2 mismatch
+       samples); delay bench: project row range_step
+   * - 3
+     - With a 300 fF column the column current rings after large steps, and the
+       splitter's input settles no faster than 2 C/(gm + gmb) of its follower.
+     - serious
+     - A 200 fF bypass on the follower's gate raised the splitter loop's worst margin at
+       300 fF from 44.9 to 49.4 degrees. A capacitor on the gate line was reviewed and
+       rejected (see below). The settling limit stands: the range-end step through 300 fF
+       takes 55.2 ns, more than a clock, so 300 fF columns are converted at a lower rate.
+     - stability bench: both columns in phase_margin_deg; delay bench: printed
+       range_step_300f; adc300 bench: project row wide_column_samples; make settling
+   * - 4
+     - The tap-step bench drove the splitter input with the column attached, which is not
+       the calibration condition, and the bit-4 decision took 37.6 ns against 35 ns.
+     - serious
+     - The tap steps are timed with input_en low and the column on the dummy diode. The
+       first inverter and its replica are of minimum length. The tap decision takes
+       25.0 ns.
+     - delay bench: project row tap_decision
+   * - 5
+     - The schematics had no wire loads.
+     - moderate
+     - ip/wire_estimates.py writes estimated capacitors for the wire between slices into
+       the core netlist. The slice is drawn and simulated extracted in every bench.
+     - slice configuration (DRC, LVS, extraction); every bench of the main configuration
+   * - 6
+     - The adc bench captured C exactly at the clock edge, with no setup time.
+     - moderate
+     - The bridge that carries C into the logic is 1 ns slower than the clock's, so a
+       flop takes the value that C had 1 ns before the edge, which stands in for the slow
+       Liberty's setup time (up to 0.90 ns for dfstp_1).
+     - adc bench: sample_errors and its smallest margin, sample_margin_ns
+   * - 7
+     - ss at 85 C was worse than ss_cold for the full-scale step (33.8 ns) and the gate
+       line's settling (14.7 ns), and no bench ran there.
+     - moderate
+     - `make crossings` runs each block's shortest bench at the crossings of the ranges.
+     - doc/crossings.rst
+   * - 8
+     - Benches that probe inside the slice by schematic path break on the flat extracted
+       netlist.
+     - moderate
+     - The slice's probed nets (x, the follower's node a, the gain stage's node b) are
+       labelled in the layout. Probes map a schematic path to the labelled net, and the
+       stability bench breaks the follower loop at the labelled net in the flat slice.
+     - stability and noise benches on the extracted slice; tests/test_fixture.py,
+       tests/test_stability.py
+
+Review of the splitter compensation
+-----------------------------------
+
+Before it was built, the capacitor proposed for the gate line (about 50 fF from n_gate to
+VSS, raising the 300 fF margin to 50.9 degrees at typical) was reviewed against the
+specification and the plan by reading and hand calculation. The review rejected it. With
+the column on the dummy diode the gate line settles with a time constant of about C/gm of
+the diode-side device, 4.6 ns at the k = 2 step, and the capacitor would add about 4 ns to
+the tap decision against 2.6 ns of margin at the time. It would also leave the 300 fF
+settling rate, (gm + gmb)/(2 C) of the follower, unchanged. The review pointed to a third
+pole at the follower's gate, whose replica diode is a high impedance near the crossover,
+and a bypass there was measured instead. The review also named the tests that cover the
+change: the stability bench at both columns and every corner, the tap decision and the
+range-end steps at ss_cold, the settling sweep and the adc bench at every corner. The delay
+bench with the capacitor at ss_cold did not complete (a tap-step measurement found no
+crossing), which agrees with the review.

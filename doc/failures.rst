@@ -104,8 +104,35 @@ The mirror legs and the splitter's diode device went from 1.5/3 um to 1/2 um, wh
 the gate line at 1.5 times the mismatch of the longer leg, well inside the trim range. The
 first gain stage keeps two copies of the feedback current instead of four, because the wider
 bias copies would otherwise load node b with their drains, and its load resistor is halved
-to 50 um. The tap bench now stands in the calibration condition, with the column on the
-dummy diode, and gives 32.4 ns at ss_cold (schematic slice with wire estimates, delay bench).
+to 50 um. With the tap bench in the calibration condition (column on the dummy diode) that
+gave 32.4 ns at ss_cold on the schematic slice.
+
+The extracted slice then gave 43.4 ns, with the 0.1 LSB resolution at 33.2 ns against
+30 ns (delay bench at ss_cold). Each drawn slice adds about 11 fF of stripe to the gate
+line, and its settling after a tap step went from 7.8 to 13.2 ns. The rest was the
+comparator. A
+probe of the slice alone at 0.1 LSB showed the first inverter's output taking 20 ns to
+slew: node b stands only a few millivolts past the trip point, and the 0.5 um first
+inverter and replica were slow to respond and loaded b with their gates. Both are now of
+minimum length. The 0.1 LSB decision of the slice alone fell from 36 to 17.7 ns, the tap
+decision to 25.0 ns and the resolution to 14.4 ns (extracted slice, delay bench at
+ss_cold). The shorter replica draws more current at fast corners (94 uA more for the
+seven slices at typical and 390 uA more at ff_hot, slice bench) and its trip point matches the first inverter less closely,
+which widens the untrimmed threshold spread but leaves the trim codes well inside their
+range.
+
+Splitter loop under 45 degrees with a 300 fF column
+---------------------------------------------------
+
+With the column at 300 fF the splitter's loop had 44.9 degrees of phase margin at typical
+and 45.1 at ss_cold, at the top of the range where the diode-side device carries 11.5 uA
+(stability bench, extracted slices). A wider follower device made it worse (41.1 degrees at
+ff_hot), because the follower is close to weak inversion, so its transconductance barely
+rose while its gate capacitance grew. A capacitor on the gate line was reviewed and
+rejected, because it would slow the tap decision by more than its margin. The follower's
+gate comes from a replica diode at 1 uA, which is a high impedance at the loop's crossover,
+and a 200 fF MIM bypass on it raised the worst margin to 49.4 degrees at typical, 49.9 at
+ss_cold and 50.6 at ff_hot, with no cost in speed.
 
 First extracted slice four times slower than its schematic
 ----------------------------------------------------------
@@ -116,5 +143,6 @@ carried up to 68 fF of wire, and the comparator's delay at 0.5 LSB was 32.9 ns a
 schematic. Node b is a high-impedance node held near the inverter's trip point by a 47 kOhm
 load, so every femtofarad there costs delay. The inverter chain is now drawn next to the
 gain stage, both transistor rows face one routing channel, and the probed high-impedance
-nets are kept apart from the other tracks. The extracted slice gives 7.43 ns at typical and
-13.56 ns at ss_cold against 15 ns (slice configuration, three corners).
+nets are kept apart from the other tracks. After the redraw the extracted slice gave 7.43 ns at
+typical and 13.56 ns at ss_cold against 15 ns (slice configuration), and the shorter first
+inverter described above brought ss_cold to 6.85 ns.
