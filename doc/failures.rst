@@ -146,3 +146,21 @@ gain stage, both transistor rows face one routing channel, and the probed high-i
 nets are kept apart from the other tracks. After the redraw the extracted slice gave 7.43 ns at
 typical and 13.56 ns at ss_cold against 15 ns (slice configuration), and the shorter first
 inverter described above brought ss_cold to 6.85 ns.
+
+300 fF column one code high after a large step up
+-------------------------------------------------
+
+Open. With a 300 fF column the independent samples come out right except one: the step from
+-0.5 to 6.5 LSB reads code 7 at the next edge, 1.9 ns short of settling at ss_cold and 1.8 ns
+at ff_hot (adc300 bench, extracted slice, nominal devices). On a large step up the follower
+turns off and only the 3 uA pedestal charges the gate line, while the column's excess
+current charges its own capacitance. The diode-side device then discharges that charge
+through the mirror, and the slices see a current above the final value for most of a clock.
+Three attempts were recorded at ss_cold. The 200 fF bypass on the follower's gate, which
+raised the loop's margin at 300 fF to 49.9 degrees, leaves one wrong sample (margin
+-1.94 ns). A further 50 fF on the gate line makes it four wrong samples (margin -7.8 ns),
+because it lengthens the slew. An 800 fF bypass in place of 200 fF gives the same one
+wrong sample (margin -1.90 ns). The remedy is about twice the follower's current or a
+lower-impedance input, which changes the splitter's topology and the reference's
+pedestal and must be reviewed first. The 100 fF column, the application condition of the
+conversion rows, converts every sample right at every corner.
