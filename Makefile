@@ -45,3 +45,8 @@ layout: $(SLICE_GDS)
 
 $(SLICE_GDS): layout/slice.py layout/slice_netlist.py ip/slice.spice ip/trim_dac.spice ip/fvf_comparator.spice
 	$(KLAYOUT_PYTHON) layout/slice.py
+
+# Picture of the slice for the README and datasheet, committed
+.PHONY: layout-picture
+layout-picture: $(SLICE_GDS)
+	QT_QPA_PLATFORM=offscreen klayout -zz -r layout/slice_picture.py

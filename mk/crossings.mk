@@ -1,6 +1,6 @@
 # Corner crossings, hysteresis and settling, outside CI
 
-JOBS ?= 6
+JOBS ?= 3
 CROSSINGS_DIR ?= build/crossings
 CROSSINGS_CONFIG := $(CROSSINGS_DIR)/tacmir.toml
 CROSSINGS_CORNERS := ss_hot,ff_hot_low,ff_cold_high,sf,fs,ss_cold_passives_low
@@ -11,10 +11,10 @@ SETTLING_CORNERS ?= tt,ss_cold,ss_hot
 crossings-config:
 	$(PYTHON) -m tacmir.crossings config $(CROSSINGS_CONFIG)
 
-# Every block bench and the hysteresis sweep at each crossing, hysteresis at typical too
+# Block benches and hysteresis at each crossing, hysteresis at typical, delay at ss_cold to compare
 crossings: build crossings-config
 	$(PYTHON) -m tacmir.crossings run --config $(CROSSINGS_CONFIG) --folder $(CROSSINGS_DIR)/runs \
-		--corners $(CROSSINGS_CORNERS) --benches adc,delay,hysteresis,trim,stability --extra tt.hysteresis --jobs $(JOBS)
+		--corners $(CROSSINGS_CORNERS) --benches adc,delay,hysteresis,trim,stability --extra tt.hysteresis,ss_cold.delay --jobs $(JOBS)
 	$(PYTHON) -m tacmir.crossings report --folder $(CROSSINGS_DIR)/runs --out doc/crossings.rst \
 		--command "make crossings"
 

@@ -2,7 +2,6 @@
 
 import argparse
 import concurrent.futures
-import csv
 import dataclasses
 import datetime
 import glob
@@ -39,6 +38,8 @@ OWN_BENCHES = {
     "settling": {"command": "python3 -m tacmir.settling", "minutes": 40},
 }
 CELLS_OF = "trim"
+UNUSED_BY_RUNS = ("doc/", "tests/")
+REPORT_EXTRAS = (("tt", "hysteresis"), ("ss_cold", "delay"))
 KEPT_ROW_KEYS = ("name", "about", "figure", "min", "max", "unit", "stretch")
 
 
@@ -164,21 +165,42 @@ def corner_words(corner):
 
 # Run the benches
 
+def git(*words):
+    done = subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise CrossingError(f"git {' '.join(words)}: {done.stderr.strip()}")
+    return done.stdout
+
+
+def changed_paths(status):
+    """Paths that git status --porcelain lists, the new name of a renamed file."""
+    paths = []
+    for line in status.splitlines():
+        if len(line) > 3:
+            path = line[3:].split(" -> ")[-1].strip('"')
+            paths.append(path)
+    return paths
+
+
+def source_text(commit, changed, when):
+    """Where a run's sources came from. Changes to the documents and tests do not bear on a
+    figure, so only the others are named."""
+    bearing = [path for path in changed if not path.startswith(UNUSED_BY_RUNS)]
+    text = f"commit {commit}"
+    if bearing:
+        text += " with uncommitted changes to " + ", ".join(bearing)
+    return text + f", on {when}"
+
+
 def stamp():
-    """The commit that the runs are made from, and the date."""
-    def git(*words):
-        done = subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True)
-        if done.returncode != 0:
-            raise CrossingError(f"git {' '.join(words)}: {done.stderr.strip()}")
-        return done.stdout.strip()
-
-    commit = git("rev-parse", "--short", "HEAD")
-    dirty = bool(git("status", "--porcelain"))
-    today = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    return f"commit {commit}" + " plus uncommitted changes" * dirty + f" on {today}"
+    """The commit that the runs are made from, the uncommitted files that they use, and the date."""
+    commit = git("rev-parse", "--short", "HEAD").strip()
+    changed = changed_paths(git("status", "--porcelain", "--untracked-files=all"))
+    when = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    return source_text(commit, changed, when)
 
 
-def run_one(config, folder, corner, bench):
+def run_one(config, folder, corner, bench, source):
     """One signoff sim at one corner with nominal devices; returns its record."""
     out = os.path.join(folder, f"{corner}.{bench}")
     command = [SIGNOFF, "sim", config, bench, "--corner", corner, "--samples", "0", "-j", "1", "--out", out]
@@ -195,11 +217,12 @@ def run_one(config, folder, corner, bench):
         "cpu_minutes": (usage.ru_utime + usage.ru_stime) / 60,
         "wall_minutes": (time.monotonic() - start) / 60,
         "command": shlex.join(command),
+        "source": source,
     }
     with open(out + ".json", "w") as stream:
         json.dump(record, stream, indent=1)
     progress(f"crossings: {bench} at {corner} exited with {record['code']} after "
-             f"{record['cpu_minutes']:.1f} CPU minutes")
+             f"{record['wall_minutes']:.1f} minutes, {record['cpu_minutes']:.1f} CPU minutes")
     return record
 
 
@@ -222,10 +245,10 @@ def run_all(config, folder, tasks, jobs):
     for corner, bench in tasks:
         for leftover in glob.glob(os.path.join(folder, f"{corner}.{bench}.*")):
             os.remove(leftover)
-    with open(os.path.join(folder, "stamp.txt"), "w") as stream:
-        stream.write(stamp() + "\n")
+    source = stamp()
+    progress(f"crossings: sources from {source}")
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        records = list(pool.map(lambda task: run_one(config, folder, *task), tasks))
+        records = list(pool.map(lambda task: run_one(config, folder, *task, source), tasks))
     total = sum(record["cpu_minutes"] for record in records)
     progress(f"crossings: {len(records)} runs, {total:.1f} CPU minutes")
     return records
@@ -239,34 +262,16 @@ class Outcome:
     bench: str
     code: int = None
     cpu_minutes: float = 0.0
-    values: dict = dataclasses.field(default_factory=dict)
+    wall_minutes: float = 0.0
+    source: str = ""
+    schematics: list = None
+    verdicts: dict = dataclasses.field(default_factory=dict)
     figures: dict = dataclasses.field(default_factory=dict)
-    reasons: dict = dataclasses.field(default_factory=dict)
     reason: str = ""
 
     @property
     def ok(self):
-        return self.code in (0, 1) and not self.reason and bool(self.values or self.figures)
-
-
-def read_values(path):
-    """Row values that signoff sim wrote to spec/values.csv: {row: [value, ...]}. A value
-    that is not a number is kept as text, so that its row fails."""
-    values = {}
-    with open(path, newline="") as stream:
-        table = csv.reader(stream)
-        header = next(table, None)
-        if not header or header[:3] != ["row", "where", "value"]:
-            raise CrossingError(f"{path}: no header row, where, value")
-        for line in table:
-            if len(line) < 3:
-                raise CrossingError(f"{path}: short line {line}")
-            try:
-                number = float(line[2])
-            except ValueError:
-                number = line[2]
-            values.setdefault(line[0], []).append(number)
-    return values
+        return self.code in (0, 1) and not self.reason and bool(self.figures)
 
 
 def read_figures(path):
@@ -284,21 +289,25 @@ def read_figures(path):
 
 
 def read_log(path, bench):
-    """Row texts and the first run-level fault from the output of signoff sim."""
-    reasons, fault = {}, ""
+    """Each row's status and text as signoff sim printed them, the first run-level fault,
+    and the cells simulated as schematics (None where the output does not name them)."""
+    verdicts, fault, schematics = {}, "", None
     with open(path, errors="replace") as stream:
         for line in stream:
             line = line.rstrip("\n")
-            if line.startswith("row ") and ", " in line and ": " in line:
-                name, _, rest = line[4:].partition(", ")
-                reasons[name] = rest.partition(": ")[2]
+            netlists = re.match(r"Not a sign-off\. Schematic of (.+?); runs in ", line)
+            row = re.match(r"row (\S+), ([^:]+): (.*)", line)
+            if netlists:
+                schematics = netlists.group(1).split(", ")
+            elif row:
+                verdicts[row.group(1)] = (row.group(2), row.group(3))
             elif line.startswith("SIGNOFF ERROR:") and not fault:
                 fault = line
             elif line.startswith(f"{bench} ") and ": " in line and not fault:
                 summary = line.partition(": ")[2]
                 if not re.fullmatch(r"\S+=\S+(, \S+=\S+)*( and \d+ more)?", summary):
                     fault = summary
-    return reasons, fault
+    return verdicts, fault, schematics
 
 
 def run_outcome(folder, corner, bench):
@@ -309,36 +318,33 @@ def run_outcome(folder, corner, bench):
             record = json.load(stream)
         outcome.code = int(record["code"])
         outcome.cpu_minutes = float(record["cpu_minutes"])
+        outcome.wall_minutes = float(record["wall_minutes"])
+        outcome.source = str(record["source"])
     except (OSError, ValueError, KeyError, TypeError):
         outcome.reason = "not run, or its record is unreadable"
         return outcome
     try:
-        outcome.reasons, outcome.reason = read_log(base + ".log", bench)
+        outcome.verdicts, outcome.reason, outcome.schematics = read_log(base + ".log", bench)
     except OSError:
         outcome.reason = "no output of signoff sim"
         return outcome
-    values = os.path.join(base, "spec", "values.csv")
-    if os.path.exists(values):
-        try:
-            outcome.values = read_values(values)
-        except (OSError, CrossingError) as error:
-            outcome.reason = outcome.reason or str(error)
     logs = sorted(glob.glob(os.path.join(base, "spec", bench, "*", "command.log")))
     logs += sorted(glob.glob(os.path.join(base, "spec", bench, "*", "post.log")))
     for log in logs:
         outcome.figures.update(read_figures(log))
     if outcome.code not in (0, 1) and not outcome.reason:
         outcome.reason = f"signoff sim exited with {outcome.code}"
-    if not outcome.values and not outcome.figures and not outcome.reason:
+    if not outcome.figures and not outcome.reason:
         outcome.reason = "no figure printed"
     return outcome
 
 
-def margin(row, value):
-    """Distance inside the row's limits; negative outside."""
-    bars = [value - row["min"]] if "min" in row else []
-    bars += [row["max"] - value] if "max" in row else []
-    return min(bars) if bars else 0.0
+def netlist_words(outcome, cells):
+    """Which cells ran extracted and which as schematics."""
+    if outcome.schematics is None:
+        return "not stated"
+    drawn = [cell for cell in cells if cell not in outcome.schematics]
+    return "extracted " + ", ".join(drawn) if drawn else "schematics only"
 
 
 def limit_text(row):
@@ -348,18 +354,19 @@ def limit_text(row):
     return ", ".join(parts) or "printed only"
 
 
-def judge(row, values):
-    """(worst figure, verdict) of one row. A row with no figure, or with one that is not a
-    finite number, fails."""
-    if not values:
+def verdict_of(status, text):
+    """(figure, verdict) from a row's status and text as signoff sim printed them. Only a
+    status of met, missed or measured with a finite figure counts; anything else fails."""
+    word = status.removesuffix(" on the schematic")
+    verdict = {"met": "met", "missed": "not met", "measured": "measured"}.get(word)
+    figure = text.partition(" (")[0].strip()
+    try:
+        number = float(figure.split()[0])
+    except (ValueError, IndexError):
+        number = math.nan
+    if verdict is None or not math.isfinite(number):
         return None, "failed"
-    if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
-               for value in values):
-        return None, "failed"
-    worst = min(values, key=lambda value: margin(row, value))
-    if "min" not in row and "max" not in row:
-        return worst, "measured"
-    return worst, "met" if margin(row, worst) >= 0 else "not met"
+    return figure, verdict
 
 
 def block_rows(sources, benches=BLOCK_BENCHES):
@@ -368,20 +375,20 @@ def block_rows(sources, benches=BLOCK_BENCHES):
 
 
 def row_result(row, outcome):
-    """Figure, limit and verdict of a row at one crossing, with the reason of a failure."""
-    values = outcome.values.get(row["name"], [])
-    worst, verdict = judge(row, values)
+    """Figure, limit and verdict of a row at one corner, with the reason of a failure."""
+    status, text = outcome.verdicts.get(row["name"], ("", ""))
+    figure, verdict = verdict_of(status, text)
     note = ""
     if verdict == "failed":
-        note = outcome.reasons.get(row["name"]) or outcome.reason or "no figure printed"
-        if values:
-            note = f"figure {values[0]!r} is not a number"
+        if status:
+            note = f"{status}: {text}"
+        else:
+            note = outcome.reason or "signoff sim printed no verdict for the row"
     elif row.get("corners") == ["tt"]:
         note = "the row holds at typical only"
     if row.get("stretch"):
         note = "stretch row" + f", {note}" * bool(note)
-    figure = "none" if worst is None else f"{worst:.4g}" + (f" {row['unit']}" if row.get("unit") else "")
-    return figure, limit_text(row), verdict, note
+    return figure or "none", limit_text(row), verdict, note
 
 
 def rst_table(header, rows):
@@ -401,77 +408,125 @@ def heading(text, mark):
     return [text, mark * len(text), ""]
 
 
+def hysteresis_cell(outcome, name):
+    value = outcome.figures.get(name)
+    if not outcome.ok or value is None or not math.isfinite(value):
+        return "failed"
+    return f"{round(value, 4) + 0.0:+.4f}"
+
+
 def hysteresis_table(outcomes, corners):
     """Hysteresis of each comparator at each corner, in LSB."""
     header = ["Comparator"] + corners
-    rows = []
-    for k in range(1, 8):
-        cells = [str(k)]
-        for corner in corners:
-            outcome = outcomes[corner]
-            value = outcome.figures.get(f"hysteresis_{k}_lsb")
-            cells.append("failed" if value is None or not outcome.ok else f"{value:+.3f}")
-        rows.append(cells)
-    worst = ["worst"]
-    for corner in corners:
-        value = outcomes[corner].figures.get("hysteresis_lsb")
-        worst.append("failed" if value is None or not outcomes[corner].ok else f"{value:+.3f}")
+    rows = [[str(k)] + [hysteresis_cell(outcomes[corner], f"hysteresis_{k}_lsb") for corner in corners]
+            for k in range(1, 8)]
+    worst = ["worst"] + [hysteresis_cell(outcomes[corner], "hysteresis_lsb") for corner in corners]
     return rst_table(header, rows + [worst])
+
+
+def hysteresis_summary(outcomes, corners, resolution):
+    """One sentence on the largest hysteresis of any comparator at any corner."""
+    found = [(abs(value), value, k, corner) for corner in corners if outcomes[corner].ok
+             for k in range(1, 8)
+             if math.isfinite(value := outcomes[corner].figures.get(f"hysteresis_{k}_lsb", math.nan))]
+    if not found:
+        return "No corner gave a hysteresis figure."
+    _, value, k, corner = max(found)
+    steps = abs(value) / resolution
+    text = f"The largest figure is {value:+.4f} LSB, comparator {k} at {corner}"
+    if steps <= 1.01:
+        return text + ", which is no more than one bisection step, so no hysteresis is resolved at any corner."
+    return text + f", or {steps:.1f} bisection steps."
+
+
+def figure_text(outcome, name, unit="ns"):
+    value = outcome.figures.get(name)
+    if not outcome.ok or value is None or not math.isfinite(value):
+        return "no figure (" + (outcome.reason or f"{name} not printed") + ")"
+    return f"{value:.1f} {unit}"
+
+
+def sources_text(outcomes):
+    """The sources of the runs in one phrase, or each run's where they differ."""
+    made = sorted({outcome.source for outcome in outcomes if outcome.source})
+    if len(made) == 1:
+        return made[0]
+    if not made:
+        return "sources that no run record names"
+    return "the sources given for each run under Runs"
+
+
+def report_outcomes(folder):
+    crossing_names = [corner["name"] for corner in CROSSINGS]
+    outcomes = {(corner, bench): run_outcome(folder, corner, bench)
+                for corner in crossing_names for bench in BLOCK_BENCHES + ("hysteresis",)}
+    for corner, bench in REPORT_EXTRAS:
+        outcomes[(corner, bench)] = run_outcome(folder, corner, bench)
+    return outcomes
 
 
 def write_report(folder, path, command):
     sources = load_sources()
     corners = corner_table()
+    cells = [cell["name"] for cell in sources.get("cell", [])]
     rows = block_rows(sources)
-    with open(os.path.join(folder, "stamp.txt")) as stream:
-        made = stream.read().strip()
     crossing_names = [corner["name"] for corner in CROSSINGS]
-    outcomes = {(corner, bench): run_outcome(folder, corner, bench)
-                for corner in crossing_names for bench in BLOCK_BENCHES + ("hysteresis",)}
-    outcomes[("tt", "hysteresis")] = run_outcome(folder, "tt", "hysteresis")
+    outcomes = report_outcomes(folder)
+    made = sources_text(outcomes.values())
 
     lines = heading("Corner crossings", "=")
     lines += [
-        f"This file is generated by ``{command}`` from {made}. Do not edit it.",
+        f"This file is generated by ``{command}`` (tacmir/crossings.py) from {made}. Do not edit it.",
         "",
-        "The sign-off corners hold the process, supply, temperature and passives together. At the",
-        "crossings below, each block's benches run once with nominal devices, outside CI, and",
-        "every figure is held to the limit of its row in the sign-off configuration and the",
-        "specification's limits. The benches are trim, delay and stability (splitter, reference,",
-        "bias, comparator and trim DAC) and adc (the whole core with its logic). A row that is",
-        "not met, and a bench that failed, stays in the tables below.",
+        "The sign-off corners move process, supply, temperature and passives together. The",
+        "crossings below pull them apart to the ends that the specification's ranges allow, and",
+        "each block's shortest bench runs once at each of them, outside CI, with nominal devices",
+        "(no mismatch sample). Every figure is held to the limit of its row in the sign-off",
+        "configuration and in the specification's locked limits, including rows that CI holds at",
+        "fewer corners. A row that is not met, and a bench that failed, stays in the tables.",
+        "The verdicts are those that signoff sim printed for each run.",
         "",
-        "You can make this file again with ``make build`` and then ``make crossings``. The make",
-        "variable JOBS sets how many runs go at once, and each run takes one thread.",
+        "Every bench loads the same cells, so the benches are chosen by what they exercise. The",
+        "trim bench is the shortest run through the static path of splitter, reference, bias, trim",
+        "DAC and comparator. The stability bench covers the splitter's and the comparator",
+        "followers' feedback loops. The delay bench is the only one that times the comparator and",
+        "the gate line, and the adc bench is the only one that runs the logic and the whole",
+        "converter. The drift bench already crosses supply and temperature at its own ends, and",
+        "the noise row is a stretch row, so neither runs here. The slice is the extracted layout",
+        "with its wiring capacitance, and the splitter, reference and bias are schematics (see",
+        "the Runs table).",
+        "",
+        "You can make this file again with ``make build`` and ``make crossings JOBS=3``. JOBS sets",
+        "how many runs go at once, and each run takes one thread.",
         "",
     ]
 
     # Count the verdicts of each crossing
-    summary = []
-    failed_runs = []
-    total_minutes = 0.0
+    summary, failed_runs, missed = [], [], []
     for name in crossing_names:
-        verdicts = [row_result(row, outcomes[(name, row["figure"].split(".")[0])])[2] for row in rows
-                    if not row.get("stretch")]
-        minutes = sum(outcomes[(name, bench)].cpu_minutes for bench in BLOCK_BENCHES + ("hysteresis",))
-        total_minutes += minutes
+        verdicts = []
+        for row in rows:
+            result = row_result(row, outcomes[(name, row["figure"].split(".")[0])])
+            if not row.get("stretch"):
+                verdicts.append(result[2])
+                if result[2] in ("not met", "failed"):
+                    missed.append([name, row["name"], result[0], result[1], result[2], result[3]])
         summary.append([name, *corner_words(corners[name]), str(verdicts.count("met")),
-                        str(verdicts.count("not met")), str(verdicts.count("failed")), f"{minutes:.1f}"])
-        for bench in BLOCK_BENCHES + ("hysteresis",):
-            if not outcomes[(name, bench)].ok:
-                failed_runs.append([name, bench, outcomes[(name, bench)].reason or "no figure"])
-    total_minutes += outcomes[("tt", "hysteresis")].cpu_minutes
-    if not outcomes[("tt", "hysteresis")].ok:
-        failed_runs.append(["tt", "hysteresis", outcomes[("tt", "hysteresis")].reason or "no figure"])
+                        str(verdicts.count("not met")), str(verdicts.count("failed"))])
+    for (name, bench), outcome in outcomes.items():
+        if not outcome.ok:
+            failed_runs.append([name, bench, outcome.reason or "no figure"])
     lines += heading("Summary", "-")
     lines += rst_table(["Crossing", "Process", "VDD (V)", "Temperature (C)", "Passives",
-                        "Rows met", "Rows not met", "Rows failed", "CPU minutes"], summary)
-    lines += ["", f"The runs took {total_minutes:.1f} CPU minutes in all, on one thread each. Stretch rows "
-              "are printed in the tables but not counted here.", ""]
+                        "Rows met", "Rows not met", "Rows failed"], summary)
+    lines += ["", "Stretch rows are printed in the tables below but not counted here.", ""]
+    if missed:
+        lines += heading("Rows not met", "-")
+        lines += rst_table(["Crossing", "Row", "Figure", "Limit", "Result", "Note"], missed) + [""]
     if failed_runs:
         lines += heading("Failed runs", "-")
         lines += ["These bench runs crashed or printed no figure, so their rows count as failed.", ""]
-        lines += rst_table(["Crossing", "Bench", "Reason"], failed_runs) + [""]
+        lines += rst_table(["Corner", "Bench", "Reason"], failed_runs) + [""]
 
     # List every row at each crossing
     for name in crossing_names:
@@ -483,23 +538,57 @@ def write_report(folder, path, command):
             table.append([row["name"], row["figure"], figure, limit, verdict, note])
         lines += rst_table(["Row", "Figure of", "Figure", "Limit", "Result", "Note"], table) + [""]
 
+    # Compare slow and hot with slow and cold
+    hot, cold = outcomes[("ss_hot", "delay")], outcomes[("ss_cold", "delay")]
+    lines += heading("Slow and hot against slow and cold", "-")
+    lines += [
+        "Before the slice was drawn, the schematic at ss, 1.62 V and 85 C was slower than ss_cold",
+        "in two places: the full-scale step took 33.8 ns against 33.4 ns, and the gate line settled",
+        "after a tap step in 14.7 ns against 12.5 ns. In these runs, with the extracted slice, the full-scale step",
+        f"(delay.step_ns) takes {figure_text(hot, 'step_ns')} at ss_hot and "
+        f"{figure_text(cold, 'step_ns')} at ss_cold, and the gate line",
+        f"(delay.gate_settle_ns) settles in {figure_text(hot, 'gate_settle_ns')} at ss_hot and "
+        f"{figure_text(cold, 'gate_settle_ns')} at ss_cold.",
+        "The ss_cold delay run is made for this comparison only.",
+        "",
+    ]
+
     # Tabulate the hysteresis
     lines += heading("Hysteresis", "-")
-    span, rate = hysteresis.SPAN, 2 * hysteresis.SPAN / (hysteresis.LEG * 1e6)
     lines += [
-        "Each comparator's threshold is approached from below and from above by a transient. After",
-        f"the static calibration search, the column source moves in a triangle from {span:g} LSB below",
-        f"the comparator's bisected threshold to {span:g} LSB above it and back, at {rate:g} LSB/us through",
-        "the standard source. The pin current is read where C_k crosses half the supply on each",
-        "leg, and the table gives the rising threshold less the falling one in LSB. Comparator lag",
-        "at this ramp rate adds to the difference, so the figures are an upper bound on the static",
-        "hysteresis. No row limits hysteresis, so nothing is judged here.",
+        "After the static calibration search, each comparator's threshold is bisected twice by",
+        "transients. Every probe starts with the column "
+        f"{hysteresis.APPROACH:g} LSB below the threshold found at the operating",
+        f"point, or {hysteresis.APPROACH:g} LSB above it, moves to the probe level in "
+        f"{hysteresis.RAMP * 1e9:g} ns through the standard source and",
+        f"holds there for {hysteresis.HOLD * 1e9:g} ns. The comparator's state at the end decides "
+        f"the step, and {hysteresis.STEPS} steps",
+        f"over {hysteresis.SPAN:g} LSB either side of the threshold give a resolution of "
+        f"{2 * hysteresis.SPAN / 2 ** hysteresis.STEPS:.4f} LSB.",
+        "The table gives the pin current at the threshold approached from below less the one",
+        "approached from above, in LSB, so a positive figure is hysteresis in the usual sense.",
+        "Comparator lag within the hold widens the difference, so the figures bound the static",
+        "hysteresis from above. No row limits hysteresis, so nothing is judged here.",
         "",
     ]
     hysteresis_corners = ["tt"] + crossing_names
-    lines += hysteresis_table({corner: outcomes[(corner, "hysteresis")] for corner in hysteresis_corners},
-                              hysteresis_corners)
-    lines.append("")
+    swept = {corner: outcomes[(corner, "hysteresis")] for corner in hysteresis_corners}
+    lines += hysteresis_table(swept, hysteresis_corners)
+    lines += ["", hysteresis_summary(swept, hysteresis_corners, 2 * hysteresis.SPAN / 2 ** hysteresis.STEPS), ""]
+
+    # List the runs
+    lines += heading("Runs", "-")
+    lines += ["Each run is one ``signoff sim`` of one bench at one corner with ``--samples 0 -j 1`` and",
+              "its own output folder. Times are summed over the run's processes.", ""]
+    runs = []
+    for (name, bench), outcome in outcomes.items():
+        runs.append([name, bench, "-" if outcome.code is None else str(outcome.code),
+                     f"{outcome.wall_minutes:.1f}", f"{outcome.cpu_minutes:.1f}", netlist_words(outcome, cells)]
+                    + ([outcome.source or "not recorded"] if made.startswith("the sources") else []))
+    header = ["Corner", "Bench", "Exit code", "Wall minutes", "CPU minutes", "Netlists"]
+    lines += rst_table(header + (["Sources"] if made.startswith("the sources") else []), runs)
+    total_cpu = sum(outcome.cpu_minutes for outcome in outcomes.values())
+    lines += ["", f"The runs took {total_cpu:.1f} CPU minutes in all.", ""]
     with open(path, "w") as stream:
         stream.write("\n".join(lines))
     progress(f"crossings: wrote {path}")
@@ -526,7 +615,7 @@ def main(argv=None):
     run.add_argument("--corners", default=",".join(corner["name"] for corner in CROSSINGS))
     run.add_argument("--benches", default="adc,delay,hysteresis,trim,stability")
     run.add_argument("--extra", default="", help="more CORNER.BENCH pairs, with commas between them")
-    run.add_argument("--jobs", type=int, default=6)
+    run.add_argument("--jobs", type=int, default=3)
     report = commands.add_parser("report", help="write the crossings report")
     report.add_argument("--folder", required=True)
     report.add_argument("--out", required=True)

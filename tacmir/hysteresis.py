@@ -2,37 +2,54 @@
 
 import sys
 
-from tacmir.delay import MeasureError, crossing, level_at
+from tacmir.delay import MeasureError
 from tacmir.fixture import COMPARATORS, environment, open_core
+from tacmir.search import SearchError, bisect
 from tacmir.spice import progress, report
 from tacmir.trim import NOMINAL_LSB, calibrate, thresholds
 
-SPAN = 0.25
-SETTLE = 100e-9
-LEG = 2e-6
-STEP = 2e-9
 WINDOW = 0.5
+SPAN = 0.5
+APPROACH = 1.0
+STEPS = 8
+RAMP = 20e-9
+HOLD = 230e-9
+STEP = 5e-9
 
 
-def triangle(span, settle, leg):
-    """Offsets on top of the column's dc value: hold at -span, rise to +span, fall back."""
-    return [(0.0, -span), (settle, -span), (settle + leg, span), (settle + 2 * leg, -span), (1.0, -span)]
+def approach_start(source, rising, lsb=NOMINAL_LSB):
+    """Column level that a probe starts from, APPROACH below or above the static threshold."""
+    return source - APPROACH * lsb if rising else source + APPROACH * lsb
 
 
-def switching_currents(time, current, output, vdd, settle, leg):
-    """Pin current where the output crosses half the supply on the rising leg and on the
-    falling leg. A switch outside its own leg means the comparator lags or holds more
-    than the triangle's span, so it fails instead of giving a threshold."""
-    peak, end = settle + leg, settle + 2 * leg
-    if level_at(time, output, settle) > vdd / 2:
-        raise MeasureError(f"output already high at {settle * 1e9:.1f} ns, below the threshold")
-    up = crossing(time, output, vdd / 2, settle, True, end)
-    if up > peak:
-        raise MeasureError(f"output rose at {up * 1e9:.1f} ns, after the top of the triangle")
-    down = crossing(time, output, vdd / 2, up, False, end)
-    if down < peak:
-        raise MeasureError(f"output fell at {down * 1e9:.1f} ns, before the top of the triangle")
-    return level_at(time, current, up), level_at(time, current, down)
+def end_state(time, output, vdd, rising, stop):
+    """Comparator state at the end of a probe. The output must start on the approach side,
+    or else the probe did not come from where it claims."""
+    if not time or time[-1] < stop * (1 - 1e-9):
+        raise MeasureError(f"record ends before {stop * 1e9:.1f} ns")
+    start = bool(output[0] > vdd / 2)
+    if start == rising:
+        side = "below" if rising else "above"
+        raise MeasureError(f"output {'high' if start else 'low'} before the approach from {side}")
+    return bool(output[-1] > vdd / 2)
+
+
+def threshold_from(probe, source, rising, lsb=NOMINAL_LSB, steps=STEPS):
+    """Column level at which probe(start, level) turns high, every probe starting from the
+    same side of the static threshold. probe returns the state and the pin current at the
+    end; the pin current at the threshold is the mean of the two levels that bracket it."""
+    start = approach_start(source, rising, lsb)
+    pins = {}
+
+    def is_high(level):
+        high, pins[level] = probe(start, level)
+        return high
+
+    try:
+        low, high = bisect(is_high, source - SPAN * lsb, source + SPAN * lsb, steps)
+    except SearchError as error:
+        raise MeasureError(f"approach from {'below' if rising else 'above'}: {error}") from None
+    return (pins[low] + pins[high]) / 2
 
 
 def hysteresis_lsb(up, down, lsb):
@@ -49,13 +66,25 @@ def worst(values):
     return max(values, key=abs)
 
 
-def sweep(core, k, source, vdd):
-    core.set_iin(source)
-    core.step_input([(time, offset * NOMINAL_LSB) for time, offset in triangle(SPAN, SETTLE, LEG)])
-    record = core.transient(STEP, SETTLE + 2 * LEG + STEP, ["i(viin)", f"v(c{k})"])
+def held_record(core, k, start, level):
+    """Column from start to level over RAMP, then held for HOLD."""
+    core.set_iin(start)
+    core.step_input([(0.0, 0.0), (RAMP, level - start), (1.0, level - start)])
+    record = core.transient(STEP, RAMP + HOLD, ["i(viin)", f"v(c{k})"])
     core.step_input([(0.0, 0.0), (1.0, 0.0)])
     core.set_iin(0.0)
-    return switching_currents(record["time"], record["i(viin)"], record[f"v(c{k})"], vdd, SETTLE, LEG)
+    return record
+
+
+def side_threshold(core, k, source, vdd, rising):
+    """Pin current at comparator k's threshold approached from one side."""
+    stop = RAMP + HOLD
+
+    def probe(start, level):
+        record = held_record(core, k, start, level)
+        return end_state(record["time"], record[f"v(c{k})"], vdd, rising, stop), record["i(viin)"][-1]
+
+    return threshold_from(probe, source, rising)
 
 
 def main():
@@ -67,27 +96,28 @@ def main():
     progress("searching the trim codes with the tap")
     codes = calibrate(core)
 
-    progress("bisecting the trimmed thresholds")
+    progress("bisecting the trimmed thresholds at the operating point")
     found, lsb, sources = thresholds(core, codes, WINDOW)
 
-    # Sweep each comparator about its own threshold
+    # Bisect each threshold from below and from above
     core.set_tap(0)
     core.set_input(True)
     widths = []
     for k in COMPARATORS:
-        progress(f"sweeping the column up and down about threshold {k}")
-        up, down = sweep(core, k, sources[k - 1], vdd)
+        progress(f"bisecting threshold {k} from below and from above")
+        up = side_threshold(core, k, sources[k - 1], vdd, True)
+        down = side_threshold(core, k, sources[k - 1], vdd, False)
         width = hysteresis_lsb(up, down, lsb)
         widths.append(width)
         figures[f"threshold_up_{k}_ua"] = up * 1e6
         figures[f"threshold_down_{k}_ua"] = down * 1e6
         figures[f"threshold_static_{k}_ua"] = found[k - 1] * 1e6
         figures[f"hysteresis_{k}_lsb"] = width
-        progress(f"comparator {k}: up {up * 1e6:.4f} uA, down {down * 1e6:.4f} uA, {width:+.4f} LSB")
+        progress(f"comparator {k}: from below {up * 1e6:.4f} uA, from above {down * 1e6:.4f} uA, {width:+.4f} LSB")
 
     figures["hysteresis_lsb"] = worst(widths)
     figures["lsb_ua"] = lsb * 1e6
-    figures["ramp_lsb_per_us"] = 2 * SPAN / (LEG * 1e6)
+    figures["hold_ns"] = (RAMP + HOLD) * 1e9
     report(figures)
     core.session.close()
     return 0
