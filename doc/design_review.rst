@@ -25,7 +25,8 @@ First review
      - The first gain stage compares four copies of the feedback device's current with four
        copies of its bias current, so it trips at zero net input. In the comparator alone
        the trip lies within 65 nA of zero at all three corners.
-     - trim bench, untrimmed error at every corner and sample; crossings *not run yet*
+     - trim bench, untrimmed error at every corner and sample, and at each crossing in
+       Corner crossings
    * - 2
      - The splitter input with the column and eight gates settles too slowly for a
        delay timed from the IIN edge.
@@ -33,7 +34,7 @@ First review
      - 100 fF column as the application condition, 3-unit pedestal, and the splitter is a
        flipped voltage follower whose gate line is driven by the loop. Delay is timed from
        the gate line, and the full-scale step is a figure of its own.
-     - delay bench: gate_settle_ns, step_ns; column-capacitance sweep *not run yet*
+     - delay bench: gate_settle_ns, step_ns; column-capacitance sweep in Full-scale settling
    * - 3
      - A series transmission gate at the splitter starves at ss and cold, and an open input
        leaks into the splitter during calibration.
@@ -41,7 +42,7 @@ First review
      - NMOS steering pair into the splitter or a dummy diode at the same voltage. The
        follower splitter holds its input near 0.57 V, so the switch has about 1 V of drive.
      - adc bench: busy_trim_mismatches (a mid-range current held through calibration), first_code;
-       ss and cold crossing *not run yet*
+       Corner crossings
    * - 4
      - The search's quantisation is one-sided and the bench shunts bias the pin currents.
      - serious
@@ -64,9 +65,9 @@ First review
      - At the range ends the net current at X exceeds the follower's bias and X leaves its
        window.
      - moderate
-     - Not fixed yet: the follower is biased at 3.4 uA and X falls to about 0.15 V for the
-       lower slices at 8.5 LSB.
-     - delay bench: x_low_v (project row x_window, pending), step_ns; adc code_errors
+     - Fixed in the review of the first circuit: the follower now runs at 11.5 to 13.5 uA,
+       and the lowest X is 0.531 V at ff_hot.
+     - delay bench: x_low_v (project row x_window), step_ns; adc code_errors
    * - 8
      - B still shows the last calibration decision when CAL_DONE rises.
      - moderate
@@ -155,7 +156,7 @@ extracted slice in the whole core, at ss_cold, in the delay bench.
      - serious
      - The follower and both first-stage bias copies run at 11.5 to 13.5 uA, above the
        8.5 uA that slice 1 must absorb. The lowest x over every range-end and full-scale
-       step is 0.619 V.
+       step is 0.531 V at ff_hot and 0.619 V at ss_cold.
      - delay bench: project rows x_window, range_step and the printed range_step_01; adc
        bench: project row busy_first_code (4.5 uA held through calibration)
    * - 2
@@ -163,7 +164,7 @@ extracted slice in the whole core, at ss_cold, in the delay bench.
        full range both ways, fail at ss_cold although the ramp passes.
      - serious
      - Fixes 1 and 4. The range-end step to 0.25 LSB past each trimmed threshold settles in
-       30.9 ns against 38 ns.
+       31.2 ns at worst (ff_hot) against 38 ns.
      - adc bench: project row sample_errors (71 samples, every corner, 2 mismatch
        samples); delay bench: project row range_step
    * - 3
@@ -173,7 +174,8 @@ extracted slice in the whole core, at ss_cold, in the delay bench.
      - A 200 fF bypass on the follower's gate raised the splitter loop's worst margin at
        300 fF from 44.9 to 49.4 degrees. A capacitor on the gate line was reviewed and
        rejected (see below). The settling limit stands: the range-end step through 300 fF
-       takes 55.2 ns, more than a clock, so 300 fF columns are converted at a lower rate.
+       takes up to 55.9 ns, more than a clock, and one independent sample of 71 is
+       wrong at ss_cold and ff_hot (pending, with three attempts in the design failures).
      - stability bench: both columns in phase_margin_deg; delay bench: printed
        range_step_300f; adc300 bench: project row wide_column_samples; make settling
    * - 4

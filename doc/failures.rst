@@ -164,3 +164,22 @@ wrong sample (margin -1.90 ns). The remedy is about twice the follower's current
 lower-impedance input, which changes the splitter's topology and the reference's
 pedestal and must be reviewed first. The 100 fF column, the application condition of the
 conversion rows, converts every sample right at every corner.
+
+Threshold drift grew with the follower's bias
+---------------------------------------------
+
+Open. Calibrated at one end of supply and temperature and converted at the other, every
+threshold moves by nearly the same amount: 0.34 LSB at tt, 0.27 at ss_cold and 0.38 at
+ff_hot against 0.25 LSB, while the DNL after drift stays within 0.06 LSB (drift bench,
+extracted slice, CI run of record). It was 0.155 LSB before the follower's bias was raised
+from 3.4 to about 12 uA. The gain stage compares copies of the follower's currents whose
+drains sit at node b, which follows the inverter's trip point and so the supply, while the
+follower's own devices sit at x and a. Their channel-length modulation then leaves an
+offset that is a fixed fraction of the bias current and moves with supply and
+temperature. Three attempts were recorded at ff_hot. Gain-stage and feedback devices of
+4 um length in place of 2 um moved the threshold out of the search window. PMOS bias
+copies of 6 um length in place of 3 um gave 0.49 LSB. A follower bias of 5 uA gave
+0.147 LSB, which confirms the cause but brings back the follower's collapse at the top of
+the range. The remedy is to hold node b's resting level at the follower's drain voltage
+or to cascode the gain-stage copies, a topology change of the comparator that must be
+reviewed first.
