@@ -157,7 +157,9 @@ doc/design_review.rst, and the failures met while designing in doc/failures.rst.
 | planted faults | slice_delay at three corners on each faulted copy of the slice configuration | 2.3 (6 runs) |
 
 The run of record took 177.0 CPU minutes and 32 minutes on eight cores, with eight runs at a
-time. That is within the project's ceiling of 190 CPU minutes but over its target of 140,
+time. A second clean-clone run of commit bb108fe, with the same benches and figures, took
+222.0 CPU minutes, so the spread between runs on the shared cores is large. Both are over
+the target of 140, and the second is over the ceiling of 190,
 mostly in the adc bench, whose deck now simulates 11.2 us with the extracted slice. The
 minutes are the summed run times of each bench's single-threaded runs over both
 configurations and the planted faults, printed by `python3 -m tacmir.runtimes` at the end
