@@ -112,7 +112,12 @@ Ccd cal_done_a 0 5f
 .control
 set num_threads=1
 save v(clk_pin) i(viin) i(viref) i(vvdd) v(vdd)
-tran 0.1n 6240n 0 0.2n uic
+* ngspice lowers trtol from 7 to 1 for the whole circuit when XSPICE devices are present;
+* xtrtol keeps the analog default. With a 0.5 ns ceiling on the step this halves the run time,
+* and on the adc deck at ss and 0 C, mismatch sample 1, it changed no code or trim code and moved
+* no ramp threshold by more than 0.5 nA against trtol 1 with a 0.2 ns ceiling (README, benches)
+set xtrtol=7
+tran 0.1n 6240n 0 0.5n uic
 
 * Write the pin records and the digital nodes for the measurement script
 set wr_singlescale

@@ -10,7 +10,10 @@ from tacmir.trim import NOMINAL_LSB, calibrate, thresholds
 # Clock-to-output of the tap register plus setup of the trim flop: 0.7 ns and 0.8 ns,
 # the largest entries for sky130_fd_sc_hd__dfrtp_1 in the kit's ss, 100 C, 1.60 V Liberty
 LOGIC_NS = 1.5
-TOGGLE_STEP = 0.1e-9
+# Print step and step ceiling of every transient. Crossings are interpolated between points,
+# and at ss_cold 0.2 ns moved no row's figure by more than 0.04 ns against 0.1 ns (the gate
+# line's 10 % settling time by 0.19 ns) for about a third less run time
+TOGGLE_STEP = 0.2e-9
 SETTLE_SHARE = 0.1
 WINDOW = 0.5
 STEPS = 8
