@@ -75,7 +75,7 @@ trim codes reach the ends of their range (0 and 28 of 31 in the adc runs), so th
 range has little margin left. DNL (0.388 LSB) and the ramp thresholds (0.351 LSB) are
 close to their limits at ff_hot sample 1 for the same reason.
 
-Run of record: .ci/run in a clean clone of commit a9696b3 on 2026-12-24, which ran
+Run of record: .ci/run in a clean clone of commit 82a8e39 on 2026-12-24, which ran
 `signoff run` on signoff/tacmir.toml and signoff/slice.toml to the verdict SIGNOFF OPEN for
 both, with every failing item in signoff/pending. The analog core's power rose from
 0.418 mW to 0.868 mW at typical with the comparator's larger follower bias and its
@@ -146,24 +146,29 @@ doc/design_review.rst, and the failures met while designing in doc/failures.rst.
 
 | Bench | What it does | CPU minutes in the run of record |
 |---|---|---|
-| adc | Whole core with the logic through d_cosim: supply ramp, calibration, ramp from -0.5 to 8.5 LSB at 1/8 LSB a clock, 71 independent samples one a clock, then a second calibration with 4.5 uA on the column | 85.7 (7 runs) |
-| adc300 | The calibration and the same independent samples through a 300 fF column | 85.7 (7 runs)300 |
-| trim | Static calibration search with the tap, thresholds bisected at the chosen and at mid code, every DAC swept with its input held | 26.7 (10 runs) |
-| drift | Codes found at one end of supply and temperature, thresholds measured at the other, both ways | 6.7 (3 runs) |
-| delay | Toggles of 0.5 and 0.1 LSB about each trimmed threshold, range-end steps to 0.25 and 0.1 LSB past each threshold through 100 and 300 fF, tap steps at 0.1 LSB overdrive with the column on the dummy diode, full-scale step | 33.3 (3 runs) |
-| stability | Middlebrook loop gain of the splitter at 100 and 300 fF and of each comparator's follower, at threshold and both range ends, the follower loop broken at its labelled net in the extracted slice | 6.0 (3 runs) |
-| noise | .noise of comparator 4 at its threshold, referred to IIN and integrated from 1 kHz to 10 GHz | 0.5 (3 runs) |
+| adc | Whole core with the logic through d_cosim: supply ramp, calibration, ramp from -0.5 to 8.5 LSB at 1/8 LSB a clock, 71 independent samples one a clock, then a second calibration with 4.5 uA on the column | 47.2 (7 runs) |
+| adc300 | The calibration and the same independent samples through a 300 fF column | 10.2 (2 runs) |
+| trim | Static calibration search with the tap, thresholds bisected at the chosen and at mid code, every DAC swept with its input held | 27.8 (10 runs) |
+| drift | Codes found at one end of supply and temperature, thresholds measured at the other, both ways | 7.4 (3 runs) |
+| delay | Toggles of 0.5 and 0.1 LSB about each trimmed threshold, range-end steps to 0.25 and 0.1 LSB past each threshold through 100 and 300 fF, tap steps at 0.1 LSB overdrive with the column on the dummy diode, full-scale step | 24.5 (3 runs) |
+| stability | Middlebrook loop gain of the splitter at 100 and 300 fF and of each comparator's follower, at threshold and both range ends, the follower loop broken at its labelled net in the extracted slice | 6.8 (3 runs) |
+| noise | .noise of comparator 4 at its threshold, referred to IIN and integrated from 1 kHz to 10 GHz | 0.6 (3 runs) |
 | slice_delay | The slice configuration's deck: seven extracted slices on the gate line, comparator 4 toggled 0.5 LSB about its own threshold | 0.9 (3 runs) |
-| planted faults | slice_delay at three corners on each faulted copy of the slice configuration | 2.3 (6 runs) |
+| planted faults | slice_delay at three corners on each faulted copy of the slice configuration | 2.0 (6 runs) |
 
-The run of record took 177.0 CPU minutes and 32 minutes on eight cores, with eight runs at a
-time. A second clean-clone run of commit bb108fe, with the same benches and figures, took
-222.0 CPU minutes, so the spread between runs on the shared cores is large. Both are over
-the target of 140, and the second is over the ceiling of 190,
-mostly in the adc bench, whose deck now simulates 11.2 us with the extracted slice. The
-minutes are the summed run times of each bench's single-threaded runs over both
-configurations and the planted faults, printed by `python3 -m tacmir.runtimes` at the end
-of .ci/run.
+The run of record took 127.5 CPU minutes and 18.7 minutes on eight cores, with eight runs
+at a time, within the budget of 140 CPU minutes and 30 minutes. Two earlier clean-clone
+runs of the same benches took 177.0 and 222.0 CPU minutes: the adc decks then ran with the
+trtol of 1 that ngspice sets for the whole circuit when XSPICE devices are present and a
+0.2 ns step ceiling, and the delay bench with 0.1 ns steps. The adc decks now keep the
+analog trtol of 7 (`set xtrtol=7`) under a 0.5 ns ceiling: on the adc deck at ss_cold,
+mismatch sample 1, run alone, this took 451 s against 814 s, changed no code and no trim
+code, and moved no ramp threshold by more than 0.5 nA. The delay bench now steps at 0.2 ns:
+at ss_cold this moved no row's figure by more than 0.04 ns. The spread between runs on the
+machine's shared cores is large (the same benches differed by 45 CPU minutes), so the
+margin under 140 is not large. The minutes are the summed run times of each bench's
+single-threaded runs over both configurations and the planted faults, printed by
+`python3 -m tacmir.runtimes` at the end of .ci/run.
 
 The whole-circuit bench (adc) runs the logic through ngspice's d_cosim with a Verilator
 library that `make build` makes in build/cosim. ngspice's stock Verilator shim reads output
