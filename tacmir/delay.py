@@ -12,7 +12,7 @@ from tacmir.trim import NOMINAL_LSB, calibrate, thresholds
 LOGIC_NS = 1.5
 # Print step and step ceiling of every transient. Crossings are interpolated between points,
 # and at ss_cold 0.2 ns moved no row's figure by more than 0.04 ns against 0.1 ns (the gate
-# line's 10 % settling time by 0.19 ns) for about a third less run time
+# line's 10 % settling time by 0.19 ns); the bench took 24.5 CPU minutes against 33.3 and 47.6 before
 TOGGLE_STEP = 0.2e-9
 SETTLE_SHARE = 0.1
 WINDOW = 0.5
