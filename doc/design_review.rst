@@ -231,3 +231,45 @@ change: the stability bench at both columns and every corner, the tap decision a
 range-end steps at ss_cold, the settling sweep and the adc bench at every corner. The delay
 bench with the capacitor at ss_cold did not complete (a tap-step measurement found no
 crossing), which agrees with the review.
+
+Review of a cascode in the comparator's gain stage
+--------------------------------------------------
+
+The threshold drift over supply and temperature (0.383 LSB at ff_hot against 0.25) scales
+with the follower's bias. One proposal was reviewed before it was built, against the
+specification and the plan, by reading and hand calculation only. It adds a cascode to each
+gain-stage copy, sized like the follower (3.78/0.15 um) and with its gate at the follower's
+gate vb. Each copy then forms an exact replica of the follower over its feedback device,
+and its drain holds at x's voltage whatever b does.
+
+The review accepted the change with conditions. By its hand figures, the NMOS part is about
+0.33 V of drain mismatch that moves between 1.62 V at 0 C and 1.98 V at 85 C, and removing
+it should leave about 0.12 to 0.15 LSB at ff_hot. The PMOS part, about 0.18 V from the
+supply, stays. At ss, 1.62 V and 0 C the cascode has about 0.13 V across it with b at the
+replica inverter's voltage, which is marginal. Its drain then stays within about 15 mV of x,
+and 30 to 50 mV at a 0.70 V trip point (0.03 LSB or less). b can still pull down to about
+0.45 V, because the copies stay saturated, so the decision keeps its swing. The change adds
+no current and a pole near 4 GHz outside the follower loop.
+
+The review named these risks:
+
+- the cascodes' gate-drain capacitance couples b's swing into vb, the follower's gate,
+  with a dip on x estimated at 30 to 100 mV against the 0.08 V left to the x_window floor
+  at ff_hot
+- the 6 um PMOS attempt, which made the drift worse, is not explained by channel-length
+  modulation alone
+- a PMOS cascode costs headroom at node a that XMPS does not have at the top of the range
+
+It asked for an operating-point printout at the threshold at ss_cold and ff_hot: the
+cascode's drain against x, its drain-source voltage against its saturation voltage, and
+the drift split into its NMOS and PMOS parts. The change must then be run on these benches,
+with the slice redrawn and extracted:
+
+- the drift bench at every corner, including the other diagonal (1.62 V and 85 C against
+  1.98 V and 0 C)
+- the delay bench with x_window at the worst corner
+- the stability bench at threshold and both range ends
+- the trim bench with mismatch
+- the adc bench at ss_cold
+
+The change is not built yet.
