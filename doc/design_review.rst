@@ -272,4 +272,8 @@ with the slice redrawn and extracted:
 - the trim bench with mismatch
 - the adc bench at ss_cold
 
-The change is not built yet.
+The change is not built into the product yet. A first trial on a copy, run by `signoff sim
+signoff/tacmir.toml drift --schematic` with nominal devices on the schematic slice, gave a
+drift of 0.132 LSB at ff_hot, 0.119 LSB at tt and 0.111 LSB at ss_cold, against 0.376, 0.329
+and 0.264 LSB without the cascode in the same run. The layout generator drew the two added
+devices, and DRC and LVS were clean. The other benches have not been run with it.
