@@ -276,4 +276,10 @@ The change is not built into the product yet. A first trial on a copy, run by `s
 signoff/tacmir.toml drift --schematic` with nominal devices on the schematic slice, gave a
 drift of 0.132 LSB at ff_hot, 0.119 LSB at tt and 0.111 LSB at ss_cold, against 0.376, 0.329
 and 0.264 LSB without the cascode in the same run. The layout generator drew the two added
-devices, and DRC and LVS were clean. The other benches have not been run with it.
+devices, and DRC and LVS were clean. On that copy's extracted slice the drift bench gave
+0.126 LSB at ff_hot, and the delay bench at ff_hot met its rows (x_low 0.539 V, range-end
+step 31.4 ns). The stability bench at ff_hot gave -44.4 degrees on comparator 4's follower
+loop at its threshold, against at least 85 degrees on every other follower loop. That is
+the first risk above: b reaches the follower's gate through the cascodes. The cascode gates
+need their own bias line, or vb a bypass, before the change can be built. The trim and adc
+benches have not been run with it.
