@@ -183,3 +183,15 @@ copies of 6 um length in place of 3 um gave 0.49 LSB. A follower bias of 5 uA ga
 the range. The remedy is to hold node b's resting level at the follower's drain voltage
 or to cascode the gain-stage copies, a topology change of the comparator that must be
 reviewed first.
+
+A gain-stage cascode on the follower's gate made a follower loop unstable
+-------------------------------------------------------------------------
+
+Open. Tried on a copy after its review, the cascode on each gain-stage copy, gated from the
+follower's gate vb, brought the drift to 0.126 LSB at ff_hot on the extracted slice. On the
+same copy the stability bench at ff_hot gave -44.4 degrees on comparator 4's follower loop
+at its threshold (`signoff sim signoff/tacmir.toml stability --corner ff_hot`). Every
+other loop kept at least 85 degrees. At the threshold node b has its full gain, and through
+the cascodes' gate-drain capacitance it reaches vb, a high-impedance node. That closes a
+second loop around the follower. The fix still to be tried is to give the cascode gates
+their own bias line from a replica, or to bypass vb. So the change is not in the product.
