@@ -11,6 +11,8 @@ SLICE_GDS := build/gds/slice.gds
 
 include mk/cosim.mk
 include mk/crossings.mk
+include mk/datasheet.mk
+include mk/logic.mk
 
 .PHONY: all build test bench typical signoff clean
 
@@ -36,7 +38,7 @@ typical: build
 signoff: build
 	$(SIGNOFF) run $(CONFIG)
 
-clean: cosim-clean
+clean: cosim-clean logic-clean
 	rm -rf build/signoff build/gds
 
 # Comparator slice layout, drawn from the netlists in ip/

@@ -195,3 +195,17 @@ other loop kept at least 85 degrees. At the threshold node b has its full gain, 
 the cascodes' gate-drain capacitance it reaches vb, a high-impedance node. That closes a
 second loop around the follower. The fix still to be tried is to give the cascode gates
 their own bias line from a replica, or to bypass vb. So the change is not in the product.
+
+A long input sequence was cut by ngspice's command length
+---------------------------------------------------------
+
+The first run of the overdrive sweep (`make overdrive`) found no falling edge for
+comparator 7 at tt and for comparators 4 and 7 at ff_hot after the last step of the
+sequence. The column source there read 6.13 A instead of 6.13 uA. ngspice keeps only the
+first 1024 characters of a command, and the sequence of 15 levels, written as Python's full
+repr of each time and current, came to about 1,400 characters, so the last number lost its
+exponent without any message. The benches' sources are now written with ten significant
+digits, and the ngspice session refuses any command over 1024 characters instead of running
+its cut form. With the thresholds of this run at tt, the delay bench's longest sequence
+came to 885 characters. A cut number there would have put amperes on the column and
+failed the bench's measures, which has not happened in CI, but the margin was small.

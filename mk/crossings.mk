@@ -5,8 +5,9 @@ CROSSINGS_DIR ?= build/crossings
 CROSSINGS_CONFIG := $(CROSSINGS_DIR)/tacmir.toml
 CROSSINGS_CORNERS := ss_hot,ff_hot_low,ff_cold_high,sf,fs,ss_cold_passives_low
 SETTLING_CORNERS ?= tt,ss_cold,ss_hot
+OVERDRIVE_CORNERS ?= tt,ss_cold,ff_hot
 
-.PHONY: crossings hysteresis settling crossings-config
+.PHONY: crossings hysteresis settling overdrive crossings-config
 
 crossings-config:
 	$(PYTHON) -m tacmir.crossings config $(CROSSINGS_CONFIG)
@@ -30,3 +31,10 @@ settling: crossings-config
 		--corners $(SETTLING_CORNERS) --benches settling --jobs $(JOBS)
 	$(PYTHON) -m tacmir.settling table --folder $(CROSSINGS_DIR)/settling --corners $(SETTLING_CORNERS) \
 		--out doc/settling.rst --command "make settling"
+
+# Comparator delay against overdrive
+overdrive: crossings-config
+	$(PYTHON) -m tacmir.crossings run --config $(CROSSINGS_CONFIG) --folder $(CROSSINGS_DIR)/overdrive \
+		--corners $(OVERDRIVE_CORNERS) --benches overdrive --jobs $(JOBS)
+	$(PYTHON) -m tacmir.overdrive table --folder $(CROSSINGS_DIR)/overdrive --corners $(OVERDRIVE_CORNERS) \
+		--out doc/overdrive.rst --command "make overdrive"

@@ -36,6 +36,7 @@ BLOCK_BENCHES = ("adc", "delay", "trim", "stability")
 OWN_BENCHES = {
     "hysteresis": {"command": "python3 -m tacmir.hysteresis", "minutes": 20},
     "settling": {"command": "python3 -m tacmir.settling", "minutes": 40},
+    "overdrive": {"command": "python3 -m tacmir.overdrive", "minutes": 20},
 }
 CELLS_OF = "trim"
 UNUSED_BY_RUNS = ("doc/", "tests/")

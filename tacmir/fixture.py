@@ -193,14 +193,14 @@ class Core:
             points += [time, self.vdd * level, time + edge, self.vdd * high]
             level = high
         points += [1.0, self.vdd * level]
-        self.session.command(f"alter @v{name}[pwl] = [ " + " ".join(f"{p!r}" for p in points) + " ]")
+        self.session.command(f"alter @v{name}[pwl] = [ " + " ".join(f"{p:.10g}" for p in points) + " ]")
 
     def restore(self, name):
         self._drive(name, self.levels[name])
 
     def step_input(self, points):
         """Add a piecewise-linear current to the column on top of its dc value."""
-        flat = " ".join(f"{p!r}" for point in points for p in point)
+        flat = " ".join(f"{p:.10g}" for point in points for p in point)
         self.session.command(f"alter @istep[pwl] = [ {flat} ]")
 
     def transient(self, step, stop, vectors):

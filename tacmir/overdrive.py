@@ -1,0 +1,200 @@
+"""Comparator delay against overdrive"""
+
+import argparse
+import csv
+import math
+import os
+import sys
+
+from tacmir.delay import EDGE, MeasureError, chain, edge_delay
+from tacmir.fixture import environment, open_core
+from tacmir.spice import progress, report
+from tacmir.trim import NOMINAL_LSB, calibrate, thresholds
+
+OVERDRIVES_LSB = (0.05, 0.1, 0.2, 0.5, 1.0)
+TIMED = (1, 4, 7)
+HOLD = 80e-9
+FIRST_STEP = 5e-9
+STEP = 0.2e-9
+WINDOW = 0.5
+
+
+def figure_name(k, overdrive, edge):
+    return f"{edge}_{k}_od{round(overdrive * 100):03d}_ns"
+
+
+def toggle_levels(source, overdrives=OVERDRIVES_LSB):
+    """Column levels about a threshold at source: for each overdrive, below, above and below
+    again, each held for one hold time. The first level is the operating point."""
+    levels = []
+    for overdrive in overdrives:
+        levels += [source - overdrive * NOMINAL_LSB, source + overdrive * NOMINAL_LSB,
+                   source - overdrive * NOMINAL_LSB]
+    return levels
+
+
+def toggle_delays(record, k, vdd, overdrives=OVERDRIVES_LSB, hold=HOLD):
+    """Rising and falling delay of c_k at each overdrive, in seconds, or None where the
+    output did not cross within its hold time."""
+    found = {}
+    for index, overdrive in enumerate(overdrives):
+        # Level 3i is the low hold, 3i + 1 the step up and 3i + 2 the step down
+        delays = []
+        for offset, rising in ((1, True), (2, False)):
+            start = FIRST_STEP + (3 * index + offset - 1) * hold
+            try:
+                delays.append(edge_delay(record, k, start + EDGE / 2, start + hold, vdd, rising))
+            except MeasureError as error:
+                progress(f"  comparator {k} at {overdrive:g} LSB, {'rising' if rising else 'falling'}: {error}")
+                delays.append(None)
+        found[overdrive] = tuple(delays)
+    return found
+
+
+def bench():
+    env = environment()
+    vdd = env["vdd"]
+    core = open_core(env, "overdrive.log")
+    figures = {}
+
+    progress("searching the trim codes with the tap")
+    codes = calibrate(core)
+    _, _, sources = thresholds(core, codes, WINDOW)
+
+    core.set_tap(0)
+    core.set_input(True)
+    failed = 0
+    for k in TIMED:
+        progress(f"toggling comparator {k} about its threshold at {len(OVERDRIVES_LSB)} overdrives")
+        levels = toggle_levels(sources[k - 1])
+        core.set_iin(0.0)
+        core.step_input(chain(levels, first=FIRST_STEP, hold=HOLD))
+        stop = FIRST_STEP + len(levels) * HOLD
+        record = core.transient(STEP, stop, ["v(x1.n_gate)", f"v(c{k})"])
+        core.step_input([(0.0, 0.0), (1.0, 0.0)])
+        for overdrive, delays in toggle_delays(record, k, vdd).items():
+            for edge, delay in zip(("rise", "fall"), delays):
+                if delay is None:
+                    failed += 1
+                    continue
+                figures[figure_name(k, overdrive, edge)] = delay * 1e9
+    report(figures)
+    core.session.close()
+    if failed:
+        progress(f"{failed} edges gave no delay")
+        return 1
+    return 0
+
+
+# Tables for the datasheet
+
+def delays_of(figures, k, overdrive):
+    """Rising and falling delay in ns, or None where either is missing or not finite."""
+    values = [figures.get(figure_name(k, overdrive, edge)) for edge in ("rise", "fall")]
+    if any(value is None or not math.isfinite(value) for value in values):
+        return None
+    return values
+
+
+def csv_rows(figures_by_corner, corners):
+    rows = []
+    for name, figures in figures_by_corner.items():
+        corner = corners[name]
+        for k in TIMED:
+            for overdrive in OVERDRIVES_LSB:
+                values = None if isinstance(figures, str) else delays_of(figures, k, overdrive)
+                if values is None:
+                    numbers = ["", "", ""]
+                    status = f"failed: {figures}" if isinstance(figures, str) else "failed: no figure printed"
+                else:
+                    numbers = [f"{values[0]:.3f}", f"{values[1]:.3f}", f"{max(values):.3f}"]
+                    status = "ok"
+                rows.append([name, corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}",
+                             corner.get("res", "typical"), k, f"{overdrive:g}", *numbers, status])
+    return rows
+
+
+def worst_cell(figures, overdrive):
+    """Worst delay over the timed comparators at one overdrive, or failed."""
+    if isinstance(figures, str):
+        return "failed"
+    values = [delays_of(figures, k, overdrive) for k in TIMED]
+    if any(value is None for value in values):
+        return "failed"
+    return f"{max(max(value) for value in values):.2f}"
+
+
+def write_table(figures_by_corner, corners, made, command, path):
+    from tacmir.crossings import corner_words, rst_table
+
+    lines = [
+        "Comparator delay against overdrive",
+        "==================================",
+        "",
+        f"This file is generated by ``{command}`` (tacmir/overdrive.py) from {made}. Do not edit it.",
+        "",
+        "Comparators 1, 4 and 7 are toggled about their own thresholds, found by the static",
+        "calibration search and bisection, through the standard 100 fF source with 1 ns edges.",
+        "Each delay runs from the gate line's midpoint crossing to the comparator output at half",
+        "the supply, and the table gives the worst of the rising and falling edges of the three",
+        "comparators in ns. Devices are nominal, the slice is the extracted layout, and the",
+        "splitter, reference and bias are schematics. The delay row (at most 15 ns at 0.5 LSB) is",
+        "judged by the delay bench, not here. The figures for each comparator and edge are in",
+        f"{os.path.basename(csv_path(path))} beside this file.",
+        "",
+    ]
+    lines += rst_table(["Corner", "Process", "VDD (V)", "Temperature (C)", "Passives"],
+                       [[name, *corner_words(corners[name])] for name in figures_by_corner])
+    lines.append("")
+    lines += rst_table(["Overdrive (LSB)"] + list(figures_by_corner),
+                       [[f"{overdrive:g}"] + [worst_cell(figures, overdrive) for figures in figures_by_corner.values()]
+                        for overdrive in OVERDRIVES_LSB])
+    failed = {name: figures for name, figures in figures_by_corner.items() if isinstance(figures, str)}
+    if failed:
+        lines += ["", "These runs failed:", ""]
+        lines += [f"- {name}: {reason}" for name, reason in failed.items()]
+    with open(path, "w") as stream:
+        stream.write("\n".join(lines) + "\n")
+    with open(csv_path(path), "w", newline="") as stream:
+        writer = csv.writer(stream, lineterminator="\n")
+        writer.writerow(["corner", "process", "vdd_v", "temp_c", "passives", "comparator", "overdrive_lsb",
+                         "rise_ns", "fall_ns", "worst_ns", "status"])
+        writer.writerows(csv_rows(figures_by_corner, corners))
+
+
+def csv_path(path):
+    return os.path.splitext(path)[0] + ".csv"
+
+
+def table(arguments):
+    from tacmir.crossings import corner_table, run_outcome, sources_text
+
+    corners = corner_table()
+    figures_by_corner, outcomes = {}, []
+    for corner in arguments.corners.split(","):
+        outcome = run_outcome(arguments.folder, corner, "overdrive")
+        outcomes.append(outcome)
+        figures_by_corner[corner] = outcome.figures if outcome.ok else (outcome.reason or "no figure printed")
+        progress(f"overdrive: {corner} took {outcome.wall_minutes:.1f} minutes, {outcome.cpu_minutes:.1f} CPU minutes")
+    write_table(figures_by_corner, corners, sources_text(outcomes), arguments.command, arguments.out)
+    progress(f"overdrive: wrote {arguments.out} and {csv_path(arguments.out)}")
+    return 1 if any(worst_cell(figures, overdrive) == "failed"
+                    for figures in figures_by_corner.values() for overdrive in OVERDRIVES_LSB) else 0
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv:
+        return bench()
+    parser = argparse.ArgumentParser(prog="tacmir.overdrive")
+    commands = parser.add_subparsers(dest="command_name", required=True)
+    writer = commands.add_parser("table", help="write the overdrive table from the runs in a folder")
+    writer.add_argument("--folder", required=True)
+    writer.add_argument("--corners", required=True)
+    writer.add_argument("--out", required=True)
+    writer.add_argument("--command", default="make overdrive")
+    return table(parser.parse_args(argv))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,9 @@
+// Testbench that never finishes
+
+module logic_hang;
+
+  logic clk = 1'b0;
+
+  always #5 clk = ~clk;
+
+endmodule
