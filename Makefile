@@ -13,6 +13,7 @@ include mk/cosim.mk
 include mk/crossings.mk
 include mk/datasheet.mk
 include mk/logic.mk
+include mk/flow.mk
 
 .PHONY: all build test bench typical signoff clean
 

@@ -72,7 +72,7 @@ First review
      - B still shows the last calibration decision when CAL_DONE rises.
      - moderate
      - CAL_DONE rises on edge 46 with the first conversion on B.
-     - adc bench: cal_cycles, first_code; logic testbench *not run yet*
+     - adc bench: cal_cycles, first_code; logic bench: logic.failures (CAL_DONE edge and first code checked on every calibration)
    * - 9
      - Passing C through the sampler before the trim flop doubles the calibration time.
      - moderate
@@ -129,7 +129,7 @@ Second review
      - Latency by edge numbers: C is sampled on edge n, B changes on edge n+1, and you
        capture B on edge n+2. The first conversion is sampled on edge 45 and shown with
        CAL_DONE on edge 46.
-     - adc bench: project row first_code; logic testbench *not run yet*
+     - adc bench: project row first_code; logic bench: logic.failures (B checked against C sampled one edge earlier, on every edge)
 
 Review of the first circuit
 ---------------------------

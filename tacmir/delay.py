@@ -7,9 +7,10 @@ from tacmir.search import bisect
 from tacmir.spice import progress, report
 from tacmir.trim import NOMINAL_LSB, calibrate, thresholds
 
-# Clock-to-output of the tap register plus setup of the trim flop: 0.7 ns and 0.8 ns,
-# the largest entries for sky130_fd_sc_hd__dfrtp_1 in the kit's ss, 100 C, 1.60 V Liberty
-LOGIC_NS = 1.5
+# Clock pin to the latest tap output of the routed logic at the slow Liberty with the 5%
+# derate (2.43 ns, clock tree and port buffer included), plus the trim flop's setup (0.84 ns
+# for sky130_fd_sc_hd__dfrtp_1 at ss, 100 C, 1.60 V), with no credit for its clock latency
+LOGIC_NS = 3.3
 # Print step and step ceiling of every transient. Crossings are interpolated between points,
 # and at ss_cold 0.2 ns moved no row's figure by more than 0.04 ns against 0.1 ns (the gate
 # line's 10 % settling time by 0.19 ns); the bench took 24.5 CPU minutes against 33.3 and 47.6 before
