@@ -283,3 +283,39 @@ loop at its threshold, against at least 85 degrees on every other follower loop.
 the first risk above: b reaches the follower's gate through the cascodes. The cascode gates
 need their own bias line, or vb a bypass, before the change can be built. The trim and adc
 benches have not been run with it.
+
+Review of the cascode gate line
+-------------------------------
+
+Two ways of keeping b off the follower's gate were reviewed before either was built, again
+against the specification and the plan only, by reading and hand calculation. In A the
+cascode gates stay at vb and vb gets a MIM bypass of about 50 fF. In B the cascode gates
+get their own line vc in each slice, from a second replica equal to vb's (a PMOS 2/3 copy
+of the comparator bias into an nfet 0.42/0.15 diode over an nfet 4/0.5 diode).
+
+By the review's hand figures, vb's impedance is about 55 kOhm (two diodes at 2 uA), so b's
+swing reaches vb through the cascodes' gate-drain capacitance with a gain of about 0.07 at
+100 MHz, where the follower loop crosses over. Round the second loop (a to b, b to vb, vb
+back to a) that gives a positive feedback gain of about 0.8 to 0.95, against a main loop
+gain near one, which explains the failed margin. A 50 fF bypass leaves about 0.35 to 0.4,
+and about 300 fF would be needed to bring it near 0.1. B removes the second loop, because b
+then couples only into vc, which feeds the cascode gates alone.
+
+The review rejected A and accepted B with conditions:
+
+- vc's replica is drawn as an identical copy of vb's, as separate instances beside it
+- the extracted capacitance from b to vb stays below about 0.25 fF, with b and vc routed
+  away from vb
+- the PMOS side stays as it is
+- the cascodes' headroom at ss, 1.62 V and 0 C is printed: with b near 0.81 V and x near
+  0.68 V it leaves only 0 to 30 mV above saturation, and a vc to vb mismatch of about 29 mV
+  (one sigma, mostly from the 0.42/0.15 device) comes out of that margin
+
+The mismatch between vc and vb adds a static offset of about 0.12 LSB (three sigma), which
+the trim removes, and about 0.03 LSB of drift. B costs 2 uA a slice (25 uW in all). As a
+fallback the review named a third option, vc fed from vb through about 200 kOhm of poly
+with about 50 fF on vc, which adds no current and no mismatch. The change must be run on
+the extracted slice, redrawn with DRC and LVS clean, on the stability bench at every
+corner (threshold and both range ends), the drift bench at every corner, the trim bench
+with mismatch, the delay bench at ff_hot and ss_cold, and the adc bench at ss_cold and
+ff_hot with vc settled before the first calibration edge.

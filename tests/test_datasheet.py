@@ -5,8 +5,9 @@ import os
 import numpy as np
 import pytest
 
-from tacmir.datasheet import (DatasheetError, bench_runs, curves, dnl_per_code, ramp_thresholds, read_csv, run_label,
-                              transfer_steps, trim_errors, worst_by_x)
+from tacmir.datasheet import (TABLE_END, TABLE_START, DatasheetError, bench_runs, curves, dnl_per_code, goal_line,
+                              ramp_thresholds, read_csv, read_values, replace_block, run_label, status_of, table_lines,
+                              transfer_steps, trim_errors, worst_by_x, worst_of)
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 SPEC = os.path.join(CASES, "datasheet_run", "spec")
@@ -93,3 +94,55 @@ def test_garbled_numbers_fail(tmp_path):
     path.write_text("corner,overdrive_lsb,worst_ns,status\ntt,0.5,abc,ok\n")
     with pytest.raises(DatasheetError, match="no number"):
         curves(read_csv(str(path), ["worst_ns"]), "overdrive_lsb", "worst_ns")
+
+
+# Results table
+
+ROWS = [
+    {"name": "dnl", "about": "Worst DNL", "figure": "adc.dnl_lsb", "max": 0.5, "unit": "LSB"},
+    {"name": "stability", "about": "Phase margin", "figure": "stability.phase_margin_deg", "min": 45, "unit": "deg"},
+    {"name": "enob", "about": "ENOB", "figure": "model.enob_bits", "min": 2.5, "unit": "bits"},
+    {"name": "noise", "about": "Noise", "figure": "noise.input_noise_na", "max": 30, "unit": "nA rms", "stretch": True},
+    {"name": "slack_slow", "about": "Slack", "figure": "flow.slack_slow_ns", "min": 0, "unit": "ns"},
+]
+
+
+def test_worst_of_takes_the_deciding_figure_in_either_order():
+    figures = [("a", 0.1, ""), ("b", 0.4, ""), ("c", 0.2, "")]
+    assert worst_of({"max": 0.5}, figures)[0] == "b"
+    assert worst_of({"max": 0.5}, figures[::-1])[0] == "b"
+    assert worst_of({"min": 0}, figures)[0] == "a"
+    assert worst_of({"min": 0}, figures[::-1])[0] == "a"
+    assert worst_of({"min": 4, "max": 4}, figures)[0] == "b"
+
+
+def test_status_against_the_limits():
+    assert status_of({"max": 0.5}, 0.4) == "met"
+    assert status_of({"max": 0.5}, 0.6) == "not met"
+    assert status_of({"min": 45}, 44.9) == "not met"
+    assert status_of({"min": 4, "max": 4}, 4) == "met"
+    assert status_of({"max": 30, "stretch": True}, 31) == "stretch"
+
+
+def test_table_of_known_values():
+    values = read_values(os.path.join(CASES, "datasheet_values.csv"))
+    lines = table_lines(ROWS, values)
+    assert lines[2] == "| Worst DNL (dnl) | at most 0.5 LSB | 0.388 LSB | met | extracted | ff_hot sample 1, 3 runs |"
+    assert lines[3] == "| Phase margin (stability) | at least 45 deg | 49.4 deg | met | extracted | tt, 3 runs |"
+    assert lines[4] == "| ENOB (enob) | at least 2.5 bits | 2.81 bits | met | model | tt sample 1 |"
+    assert lines[5].startswith("| Noise (noise) | at most 30 nA rms | 16.8 nA rms | stretch |")
+    assert lines[6] == "| Slack (slack_slow) | at least 0 ns | none | not measured | routed logic | |"
+    assert "| 1.01 mW | met |" in goal_line(values)
+    assert "| none | not measured |" in goal_line({"power": values["power"]})
+
+
+def test_garbled_values_fail():
+    with pytest.raises(DatasheetError, match="no number"):
+        read_values(os.path.join(CASES, "datasheet_values_garbled.csv"))
+
+
+def test_the_block_is_replaced_between_its_markers():
+    text = f"before\n{TABLE_START}\nold\n{TABLE_END}\nafter\n"
+    assert replace_block(text, ["new"]) == f"before\n{TABLE_START}\nnew\n{TABLE_END}\nafter\n"
+    with pytest.raises(DatasheetError, match="no block"):
+        replace_block("before\nafter\n", ["new"])
