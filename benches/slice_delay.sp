@@ -62,10 +62,11 @@ Cc7 c7 0 5f
 set num_threads=1
 save v(n_gate) v(c) v(vdd)
 
-* Bracket the threshold between 2 and 6 uA; Istep holds -0.5 uA during an operating point.
+* Bracket the threshold between 0.5 and 8.5 uA, wide enough that a threshold a few LSB off is
+* still timed; Istep holds -0.5 uA during an operating point.
 * Each op opens a new plot, so the search keeps its state in shell variables.
-set low = 2e-6
-set high = 6e-6
+set low = 0.5e-6
+set high = 8.5e-6
 alter iin dc = $low
 op
 let level = v(vdd) / 2
@@ -82,7 +83,7 @@ if v(c) < $half
 end
 
 * Bisect the column current to 1 nA
-repeat 12
+repeat 13
   let middle = ($low + $high) / 2
   set middle = "$&middle"
   alter iin dc = $middle

@@ -319,3 +319,124 @@ the extracted slice, redrawn with DRC and LVS clean, on the stability bench at e
 corner (threshold and both range ends), the drift bench at every corner, the trim bench
 with mismatch, the delay bench at ff_hot and ss_cold, and the adc bench at ss_cold and
 ff_hot with vc settled before the first calibration edge.
+
+Option B was then built and run on the extracted slice. The layout generator places both
+gate-line replicas at the far end of the comparator's NMOS and PMOS rows, vc's beside vb's
+under the same guard rings and without dummies, as vb's was drawn, and keeps an empty track
+on either side of vb in the comparator's channel. The extracted netlist that `signoff run
+signoff/slice.toml` writes holds no capacitance from b to vb, against 0.98 fF in the slice
+without the cascode. vb keeps 0.59 fF to vc, and b has 1.10 fF to vc. DRC is clean, LVS
+matches 113 devices and 16 ports, and the slice grows to 331.1 by 102.3 um.
+
+The benches ran on the extracted slice in the core, each at one corner with nominal devices
+unless samples are named, by `signoff sim signoff/tacmir.toml BENCH --corner C -j 1`. The
+figures without the cascode are those of the README's run of record, except for the trim
+bench's rows, which were run on both versions at tt with mismatch samples 1 and 2 and are
+given in that order. Without the cascode the trim codes at tt reached 0 to 27, and with it 8
+to 27.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 22 42
+
+   * - Row
+     - Limit
+     - Without the cascode
+     - With the cascode and vc
+   * - stability
+     - at least 45 degrees
+     - 49.4 (tt)
+     - 49.5 (tt), 50.7 (ff_hot), 50.0 (ss_cold), set by the splitter at 300 fF; every
+       follower loop at least 76.8, comparator 4 at its threshold at ff_hot 83.9
+   * - drift_threshold
+     - at most 0.25 LSB
+     - 0.383, 0.341, 0.269
+     - 0.126 (ff_hot), 0.119 (tt), 0.117 (ss_cold)
+   * - drift_dnl
+     - within 0.5 LSB
+     - 0.054 (ff_hot)
+     - 0.056 (ff_hot), 0.050 (tt), 0.046 (ss_cold)
+   * - delay
+     - at most 15 ns
+     - 7.41 (ss_cold)
+     - 8.60 (ss_cold), 5.07 (ff_hot)
+   * - resolution
+     - at most 30 ns
+     - 14.4 (ss_cold)
+     - 16.2 (ss_cold), 10.9 (ff_hot)
+   * - tap_decision
+     - at most 35 ns
+     - 25.0 (ss_cold)
+     - 28.8 (ss_cold), 24.2 (ff_hot)
+   * - full_scale_step
+     - at most 35 ns
+     - 20.3 (ss_cold)
+     - 21.8 (ss_cold), 20.9 (ff_hot)
+   * - range_step
+     - at most 38 ns
+     - 31.2 (ff_hot)
+     - 32.2 (ss_cold), 32.1 (ff_hot)
+   * - x_window
+     - at least 0.45 V
+     - 0.531 (ff_hot)
+     - 0.534 (ff_hot), 0.627 (ss_cold)
+   * - threshold_error
+     - at most 0.25 LSB
+     - 0.119, 0.137
+     - 0.111, 0.113
+   * - untrimmed error
+     - printed
+     - 1.106, 0.659
+     - 0.564, 0.638
+   * - dac_monotonic
+     - at least 0
+     - 0.054, 0.038
+     - 0.037, 0.055
+   * - convert, missing_codes, first_code, sample_errors
+     - 0
+     - 0
+     - 0 (ss_cold nominal and samples 1 and 2, tt and ff_hot nominal)
+   * - cal_cycles
+     - at most 48 cycles
+     - 46
+     - 46
+   * - dnl
+     - within 0.5 LSB
+     - 0.388 (ff_hot, sample 1)
+     - 0.125, 0.143 (ss_cold, samples 1 and 2), 0.102 (tt and ff_hot nominal)
+   * - ramp_thresholds
+     - at most 0.375 LSB
+     - 0.351 (ff_hot, sample 1)
+     - 0.103, 0.243 (ss_cold, samples 1 and 2)
+   * - busy_calibration
+     - 0 differing
+     - 1 (ss_cold, sample 1)
+     - 0, 1 (ss_cold, samples 1 and 2), 1 (ss_cold nominal)
+   * - busy_first_code
+     - 4
+     - 4
+     - 4 (ss_cold, samples 1 and 2)
+   * - power
+     - at most 1.3 mW at tt
+     - 0.868 (tt)
+     - 0.889 (tt)
+
+busy_calibration is still missed, now by comparator 2 in sample 2 (code 20 idle, 19 with
+4.5 uA held) and by comparator 1 with nominal devices (18 and 17), the one-code disagreement
+that is already open. The adc bench at ff_hot with nominal devices also converted without
+errors, and its power of 1.67 mW lies outside the tt corner at which power is judged.
+
+The slice's own delay row (`signoff run signoff/slice.toml`) gave 5.26 ns at tt, 8.06 ns at
+ss_cold and 4.76 ns at ff_hot, against 4.50, 6.85 and 4.09 ns without the cascode. The
+planted fault first_inverter_length moved comparator 4's threshold at ff_hot to 1.09 uA,
+below the 2 uA end of the slice bench's search window, so that run gave no figure and the
+fault counted as missed. The window now spans 0.5 to 8.5 uA on the same 1 nA grid, which
+left the product's figures unchanged, and the fault is caught at 38.5 ns at ss_cold (10.2 ns
+at tt, 6.71 ns at ff_hot). inverters_far_edge gave 10.3 ns at ss_cold and is still not
+caught.
+
+A separate operating-point deck of the schematic comparator alone, at its threshold at
+ss_cold with its 2 uA bias, puts 0.152 V across each cascode against a saturation voltage of
+0.071 V, a margin of 82 mV, with c1 and c2 18 mV below x and vc equal to vb. With mismatch
+(seeds 1 to 10 of the same deck) vc - vb spread from -113 to +38 mV, and the smallest margin
+was 17 mV. The margins at tt and ff_hot were 174 and 327 mV with nominal devices.

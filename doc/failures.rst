@@ -168,7 +168,7 @@ conversion rows, converts every sample right at every corner.
 Threshold drift grew with the follower's bias
 ---------------------------------------------
 
-Open. Calibrated at one end of supply and temperature and converted at the other, every
+Fixed by cascoding the gain stage (below). Calibrated at one end of supply and temperature and converted at the other, every
 threshold moves by nearly the same amount: 0.34 LSB at tt, 0.27 at ss_cold and 0.38 at
 ff_hot against 0.25 LSB, while the DNL after drift stays within 0.06 LSB (drift bench,
 extracted slice, CI run of record). It was 0.155 LSB before the follower's bias was raised
@@ -182,19 +182,26 @@ copies of 6 um length in place of 3 um gave 0.49 LSB. A follower bias of 5 uA ga
 0.147 LSB, which confirms the cause but brings back the follower's collapse at the top of
 the range. The remedy is to hold node b's resting level at the follower's drain voltage
 or to cascode the gain-stage copies, a topology change of the comparator that must be
-reviewed first.
+reviewed first. With the cascodes on their own gate line (next note) the drift is
+0.126 LSB at ff_hot, 0.119 at tt and 0.117 at ss_cold (drift bench, extracted slice,
+nominal devices, signoff sim on a copy before the change was merged).
 
 A gain-stage cascode on the follower's gate made a follower loop unstable
 -------------------------------------------------------------------------
 
-Open. Tried on a copy after its review, the cascode on each gain-stage copy, gated from the
+Fixed. Tried on a copy after its review, the cascode on each gain-stage copy, gated from the
 follower's gate vb, brought the drift to 0.126 LSB at ff_hot on the extracted slice. On the
 same copy the stability bench at ff_hot gave -44.4 degrees on comparator 4's follower loop
 at its threshold (`signoff sim signoff/tacmir.toml stability --corner ff_hot`). Every
 other loop kept at least 85 degrees. At the threshold node b has its full gain, and through
 the cascodes' gate-drain capacitance it reaches vb, a high-impedance node. That closes a
 second loop around the follower. The fix still to be tried is to give the cascode gates
-their own bias line from a replica, or to bypass vb. So the change is not in the product.
+their own bias line from a replica, or to bypass vb. A second review rejected the bypass,
+which would have needed about 300 fF, and accepted a separate line vc from a second replica
+equal to vb's (Design review, review of the cascode gate line). With vc every follower loop
+keeps at least 76.8 degrees (comparator 4 at its threshold at ff_hot 83.9 degrees) and the
+worst loop is the splitter's at 300 fF, 49.5 degrees at tt (stability bench, extracted
+slice, signoff sim on a copy before the change was merged).
 
 A long input sequence was cut by ngspice's command length
 ---------------------------------------------------------

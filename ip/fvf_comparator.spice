@@ -13,6 +13,11 @@ XMPR vb fvf_bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58
 XMN1R vb vb vw vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNW vw vw vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* cascode gate line: a second replica equal to vb's, separate so that b couples into vc alone
+XMPRC vc fvf_bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN1RC vc vc vwc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNWC vwc vwc vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * flipped voltage follower; 1/2 um feedback device for speed at the follower's gate, follower
 * at the replica's current density so that x sits at the wide diode's voltage
 XMN1 a vb x vss sky130_fd_pr__nfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=8.14 ps=8.14
@@ -24,8 +29,14 @@ XCC rc vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * first gain stage: two copies of the feedback current against two copies of its bias; two, not
 * four, because the drains of the wide bias copies load node b
-XMN31 b a vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN32 b a vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN31 c1 a vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN32 c2 a vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* gain-stage cascodes, each a copy of the follower over its feedback device, so c1 and c2 sit
+* at x's voltage whatever b does; the gates sit on vc and not on vb, because through their
+* gate-drain capacitance b reached the follower's gate and closed a second loop round a
+XMK31 b vc c1 vss sky130_fd_pr__nfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=8.14 ps=8.14
+XMK32 b vc c2 vss sky130_fd_pr__nfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=8.14 ps=8.14
 
 * gain stage load: a resistor to a replica of the first inverter, input tied to output, holds
 * b within a few hundred millivolts of the inverter's trip point, so a small overdrive is

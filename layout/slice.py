@@ -18,7 +18,8 @@ OUTPUT = os.path.join(ROOT, "build", "gds", "slice.gds")
 STRIPES = ("n_gate", "p_gate", "p_casc", "trim_bias", "fvf_bias", "vdd", "vss")
 SLICE_OWN = ("trim_bias", "fvf_bias")
 PROBED = ("x", "xcmp/a", "xcmp/b")
-SPACED = ("xcmp/a", "xcmp/b")
+SPACED = ("xcmp/a", "xcmp/b", "xcmp/vb")
+REPLICA_NETS = ("xcmp/vb", "xcmp/vw", "xcmp/vc", "xcmp/vwc")
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
@@ -133,6 +134,13 @@ def interdigitate(devices):
             keyed.append(((index + 0.5) / count, order, device))
     keyed.sort(key=lambda item: (item[0], item[1]))
     return [device for _, _, device in keyed]
+
+
+def replicas_last(devices):
+    """The gate-line replicas at the far end of a comparator row, in their own order."""
+    def is_replica(device):
+        return device.nets["d"] in REPLICA_NETS or device.nets["s"] in REPLICA_NETS
+    return [device for device in devices if not is_replica(device)] + [device for device in devices if is_replica(device)]
 
 
 def dummy_like(device, rail, tag):
@@ -621,7 +629,8 @@ class Router:
         tracks = {}
         position = 0
         for net in nets:
-            # the comparator's high-impedance nodes keep an empty track on either side
+            # the comparator's high-impedance nodes and the follower's gate keep an empty track
+            # on either side
             wide = net in SPACED
             position += wide and position > 0
             tracks[net] = snap(base + margin + position * pitch + TRACK / 2)
@@ -782,9 +791,13 @@ def build(netlists=NETLISTS, output=OUTPUT):
     # inverter chain, so that each of its nets is a single short track
     pairs = inverter_pairs(rows["comparator_p"] + rows["comparator_n"])
     paired = {device.name for pair in pairs for device in pair[:2]}
-    lower = Row("comparator_n", "n", [device for device in rows["comparator_n"][::-1] if device.name not in paired],
+    # put the gate-line replicas at the far end of both rows, so that b's tracks stay clear of
+    # the follower's gate vb; coupling from b into vb closes a second loop round the follower
+    lower = Row("comparator_n", "n",
+                replicas_last([device for device in rows["comparator_n"][::-1] if device.name not in paired]),
                 True, COMPARATOR_FINGER)
-    upper = Row("comparator_p", "p", [device for device in rows["comparator_p"][::-1] if device.name not in paired],
+    upper = Row("comparator_p", "p",
+                replicas_last([device for device in rows["comparator_p"][::-1] if device.name not in paired]),
                 True, COMPARATOR_FINGER)
     others = [device for device in devices if device.name not in paired]
     external = {net for device in others for net in device.nets.values()} | set(subcircuits["slice"]["ports"])
