@@ -10,6 +10,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SLICE_GDS := build/gds/slice.gds
 
 include mk/cosim.mk
+include mk/model.mk
 include mk/crossings.mk
 include mk/datasheet.mk
 include mk/logic.mk
@@ -19,7 +20,7 @@ include mk/flow.mk
 
 all: build
 
-build: cosim layout
+build: cosim layout model
 
 test: build
 	$(PYTHON) -m pytest -v tests
@@ -39,7 +40,7 @@ typical: build
 signoff: build
 	$(SIGNOFF) run $(CONFIG)
 
-clean: cosim-clean logic-clean
+clean: cosim-clean logic-clean model-clean
 	rm -rf build/signoff build/gds
 
 # Comparator slice layout, drawn from the netlists in ip/

@@ -30,15 +30,16 @@ _KEYWORDS = _SKIPPED_SECTIONS | _DUMP_SECTIONS | {
 _SCALAR_VALUES = {"0": 0, "1": 1, "x": None, "X": None, "z": None, "Z": None}
 
 
-def read_wrdata(path, columns):
+def read_wrdata(path, columns, scale="time"):
     """Read an ngspice wrdata table written with wr_singlescale and wr_vecnames.
 
     Columns are taken by position and renamed to `columns`, whose first name
-    is the time column. Returns a dict of float arrays.
+    is the scale: time, or the swept source of a DC sweep (i-sweep, v-sweep),
+    which must rise too. Returns a dict of float arrays.
     """
     columns = list(columns)
     if len(columns) < 2:
-        raise ValueError("read_wrdata needs the time column and at least one more")
+        raise ValueError(f"read_wrdata needs the {scale} column and at least one more")
     if len(set(columns)) != len(columns):
         raise ValueError(f"read_wrdata column names repeat: {columns}")
     try:
@@ -57,8 +58,8 @@ def read_wrdata(path, columns):
     header_line, header = numbered[0]
     if _is_number(header[0]):
         raise RecordError(path, header_line, "no header of vector names (wr_vecnames not set)")
-    if header[0].lower() != "time":
-        raise RecordError(path, header_line, f"first column is {header[0]!r}, not time")
+    if header[0].lower() != scale:
+        raise RecordError(path, header_line, f"first column is {header[0]!r}, not {scale}")
     if len(header) != len(columns):
         raise RecordError(
             path, header_line, f"{len(header)} columns in the header, expected {len(columns)}: {columns}"
@@ -81,11 +82,11 @@ def read_wrdata(path, columns):
         field = body[row][1][position]
         raise RecordError(path, body[row][0], f"field {position + 1} is not finite: {field!r}")
 
-    # Check the time order
+    # Check the scale's order
     steps = np.diff(table[:, 0])
     if np.any(steps < 0):
         back = int(np.argmax(steps < 0)) + 1
-        raise RecordError(path, body[back][0], "time goes backwards")
+        raise RecordError(path, body[back][0], f"{scale} goes backwards")
     return {name: table[:, position].copy() for position, name in enumerate(columns)}
 
 

@@ -169,3 +169,16 @@ def test_time_average_weights_by_time():
         time_average(time, values, 5e-9, 5e-9)
     with pytest.raises(ValueError, match="outside the record"):
         time_average(time, values, 0.0, 11e-9)
+
+
+def test_wrdata_dc_sweep_scale():
+    table = read_wrdata(CASES / "wrdata_dc_sweep.txt", ["i-sweep", "pin_a", "c1_v"], scale="i-sweep")
+    np.testing.assert_array_equal(table["i-sweep"], [-0.5e-6, 1e-6, 2e-6])
+    np.testing.assert_array_equal(table["pin_a"], [-0.555e-6, 0.945e-6, 1.945e-6])
+
+
+def test_wrdata_scale_must_be_the_one_named():
+    with pytest.raises(RecordError, match=r"wrdata_dc_sweep.txt:1: first column is 'i-sweep', not time"):
+        read_wrdata(CASES / "wrdata_dc_sweep.txt", ["time", "pin_a", "c1_v"])
+    with pytest.raises(RecordError, match=r"wrdata_good.txt:1: first column is 'time', not i-sweep"):
+        read_wrdata(CASES / "wrdata_good.txt", COLUMNS, scale="i-sweep")
