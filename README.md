@@ -19,92 +19,106 @@ SystemVerilog controller that feeds known currents into the splitter from a cali
 
 ## Results
 
-Every figure below is from transistor-level simulation by the sign-off command
-`signoff run signoff/tacmir.toml` in the run of record named under the tables. The slice
-(mirror leg, units, trim DAC and comparator) is drawn and simulated from its extracted
-netlist with wiring capacitance in every bench; splitter, reference and bias are schematics
-with estimated wire loads between the slices. "Extracted" in the tables means that mix.
-Rows that are not met, and parts not built yet, are listed with their reasons in
-signoff/pending, which CI prints.
+Every figure below is from the sign-off command `signoff run signoff/tacmir.toml` in the
+run of record named under the tables. Analog figures are from transistor-level simulation:
+the slice (mirror leg, units, trim DAC and comparator) is drawn and simulated from its
+extracted netlist with wiring capacitance in every bench, and splitter, reference and bias
+are schematics with estimated wire loads between the slices. "Extracted" in the tables
+means that mix. "Model" is the Verilog-A model with the real logic, "RTL" the logic's
+testbench in Icarus, and "routed" the logic after the stock OpenROAD flow. Rows that are not
+met are listed with their reasons in signoff/pending, which CI prints. The datasheet
+(doc/datasheet.md) has every row in one table, generated from the same run.
 
 | Row | Limit | Figure | From | Where |
 |---|---|---|---|---|
-| DNL after calibration (dnl) | within 0.5 LSB | 0.388 LSB | extracted | ff_hot sample 1, worst of tt, ss_cold, ff_hot with 2 mismatch samples each |
+| DNL after calibration (dnl) | within 0.5 LSB | 0.143 LSB | extracted | ss_cold sample 2, worst of tt, ss_cold, ff_hot with 2 mismatch samples each |
 | Missing codes (missing_codes) | 0 | 0 | extracted | every corner and sample |
 | Conversion, typical (convert_tt) | 0 code errors | 0 | extracted | tt |
 | Conversion, every corner (convert) | 0 code errors | 0 | extracted | every corner and sample |
-| Threshold error after trim (threshold_error) | at most 0.25 LSB | 0.139 LSB | extracted | tt, worst of 10 mismatch samples |
-| Threshold error before trim (stretch) | printed | 1.106 LSB | extracted | tt, worst of 10 mismatch samples |
+| Threshold error after trim (threshold_error) | at most 0.25 LSB | 0.120 LSB | extracted | tt, worst of 10 mismatch samples |
+| Threshold error before trim (stretch) | printed | 1.229 LSB | extracted | tt sample 10, worst of 10 mismatch samples |
 | Calibration time (cal_cycles) | at most 48 cycles | 46 | extracted | every corner and sample |
-| Comparator delay at 0.5 LSB (delay) | at most 15 ns, extracted slice | 7.41 ns | extracted | ss_cold, worst corner |
-| Whole-ADC power (power) | at most 1.3 mW with the logic | 0.868 mW, analog core | extracted | tt; the logic's share awaits the flow |
-| ENOB on the model (enob) | at least 2.5 bits | not built | | pending |
-| Model against transistors (model_agreement) | within 0.1 LSB | not built | | pending |
-| Loop phase margin (stability) | at least 45 degrees | 49.4 degrees | extracted | tt, worst of the splitter at 100 and 300 fF and every comparator's follower |
-| Input-referred noise from .noise (stretch) | at most 30 nA rms | 16.8 nA rms, an estimate | extracted | ss_cold |
-| Logic testbench, reset test, slack, route violations | 0 failures, 0 unknowns, 0 ns, 0 | not built | | pending |
+| Comparator delay at 0.5 LSB (delay) | at most 15 ns, extracted slice | 8.60 ns | extracted | ss_cold, worst corner |
+| Analog power (power) | at most 1.3 mW | 0.889 mW | extracted | tt |
+| Whole-ADC power, analog and logic (goal adc_power_mw) | at most 1.3 mW | 1.028 mW | extracted and routed | tt |
+| ENOB on the model (enob) | at least 2.5 bits | 2.989 bits | model | tt sample 3, worst of 10 mismatch samples |
+| Model against transistors (model_agreement) | within 0.1 LSB | 0.069 LSB | model against extracted | tt sample 1, worst of 10 mismatch samples |
+| Loop phase margin (stability) | at least 45 degrees | 49.5 degrees | extracted | tt, worst of the splitter at 100 and 300 fF and every comparator's follower |
+| Input-referred noise from .noise (stretch) | at most 30 nA rms | 22.5 nA rms, an estimate | extracted | ff_hot |
+| Logic testbench (logic_bench) | 0 failures | 0 | RTL | one run |
+| Reset test in Icarus (logic_reset) | 0 unknown output bits | 0 | RTL | one run |
+| Slack at the slow Liberty (slack_slow) | at least 0 ns | 0.162 ns | routed | ss_100C_1v60, 5% derate |
+| Slack at the fast Liberty (slack_fast) | at least 0 ns | 0.086 ns | routed | ff_n40C_1v95, 5% derate |
+| Detailed-route violations (route_violations) | 0 | 0 | routed | one run |
+| Logic power at 25 MHz (stretch) | printed | 0.139 mW | routed | tt_025C_1v80, vectorless |
 
 The project's own rows, from its design review, are held in the same run.
 
 | Row | Limit | Figure | From | Where |
 |---|---|---|---|---|
-| Ramp thresholds from k LSB (ramp_thresholds) | at most 0.375 LSB | 0.351 LSB | extracted | ff_hot sample 1 |
+| Ramp thresholds from k LSB (ramp_thresholds) | at most 0.375 LSB | 0.243 LSB | extracted | ss_cold sample 2 |
 | First code at CAL_DONE (first_code) | 0 | 0 | extracted | every corner and sample |
-| Trim codes with 4.5 uA held through calibration (busy_calibration) | 0 differing | 1, not met | extracted | ss_cold sample 1 |
+| Trim codes with 4.5 uA held through calibration (busy_calibration) | 0 differing | 1, not met | extracted | ss_cold sample 2 |
 | Independent samples, 100 fF (sample_errors) | 0 wrong of 71 | 0 | extracted | every corner and sample |
 | First code after a busy calibration (busy_first_code) | 4 | 4 | extracted | every corner and sample |
 | Independent samples, 300 fF (wide_column_samples) | 0 wrong of 71 | 1, not met | extracted | ss_cold and ff_hot |
-| Smallest trim DAC step (dac_monotonic) | at least 0 | 0.038 LSB | extracted | tt, 10 mismatch samples |
-| Threshold error after supply and temperature drift (drift_threshold) | at most 0.25 LSB | 0.383 LSB, not met | extracted | ff_hot |
-| DNL after drift (drift_dnl) | within 0.5 LSB | 0.054 LSB | extracted | ff_hot |
-| Tap edge to 0.1 LSB decision (tap_decision) | at most 35 ns | 25.0 ns | extracted | ss_cold |
-| 0.1 LSB resolution (resolution) | at most 30 ns | 14.4 ns | extracted | ss_cold |
-| Full-scale step to the final code (full_scale_step) | at most 35 ns | 20.3 ns | extracted | ss_cold |
-| Range-end step to 0.25 LSB past each threshold, 100 fF (range_step) | at most 38 ns | 31.2 ns | extracted | ff_hot |
-| The same through 300 fF (stretch) | printed | 55.9 ns | extracted | worst of three corners |
-| The same to 0.1 LSB past each threshold (stretch) | printed | 29.6 ns | extracted | worst of three corners |
-| Lowest comparator input voltage (x_window) | at least 0.45 V | 0.531 V | extracted | ff_hot |
+| Smallest trim DAC step (dac_monotonic) | at least 0 | 0.037 LSB | extracted | tt sample 1, 10 mismatch samples |
+| Threshold error after supply and temperature drift (drift_threshold) | at most 0.25 LSB | 0.126 LSB | extracted | ff_hot |
+| DNL after drift (drift_dnl) | within 0.5 LSB | 0.056 LSB | extracted | ff_hot |
+| Tap edge to 0.1 LSB decision (tap_decision) | at most 35 ns | 28.8 ns | extracted | ss_cold |
+| 0.1 LSB resolution (resolution) | at most 30 ns | 16.2 ns | extracted | ss_cold |
+| Full-scale step to the final code (full_scale_step) | at most 35 ns | 21.8 ns | extracted | ss_cold |
+| Range-end step to 0.25 LSB past each threshold, 100 fF (range_step) | at most 38 ns | 32.2 ns | extracted | ss_cold |
+| The same through 300 fF (stretch) | printed | 56.9 ns | extracted | ff_hot, worst of three corners |
+| The same to 0.1 LSB past each threshold (stretch) | printed | 31.5 ns | extracted | ss_cold, worst of three corners |
+| Lowest comparator input voltage (x_window) | at least 0.45 V | 0.534 V | extracted | ff_hot |
 
 The delay, drift, stability, noise, delay-bench rows and the 300 fF samples are run with
 nominal devices at each corner, because their mismatch samples would not fit the CI
 budget. The mismatch of the independent samples is covered by sample_errors, which runs
 with the mismatch samples of the adc rows.
 
-The untrimmed spread reaches 1.1 LSB since the first inverter was shortened, and a few
-trim codes reach the ends of their range (0 and 28 of 31 in the adc runs), so the trim
-range has little margin left. DNL (0.388 LSB) and the ramp thresholds (0.351 LSB) are
-close to their limits at ff_hot sample 1 for the same reason.
+The gain stage's copies are now cascoded from their own replica line, which brought the
+threshold drift over supply and temperature from 0.383 to 0.126 LSB at ff_hot and cost
+about 20 uW and 1.2 ns of comparator delay at ss_cold (doc/design_review.rst, review of the
+cascode gate line). The tap decision now counts the routed logic's own clock-to-tap delay
+at the slow Liberty and the trim flop's setup, 3.3 ns in place of 1.5 ns. The untrimmed
+spread reaches 1.23 LSB in one of the ten samples, so the trim range has little margin in
+that sample.
 
-Run of record: .ci/run in a clean clone of commit 82a8e39 on 2026-12-24, which ran
+Run of record: .ci/run in a clean clone of commit 06aa9f0 on 2026-12-24, which ran
 `signoff run` on signoff/tacmir.toml and signoff/slice.toml to the verdict SIGNOFF OPEN for
-both, with every failing item in signoff/pending. The analog core's power rose from
-0.418 mW to 0.868 mW at typical with the comparator's larger follower bias and its
-minimum-length first inverter and replica.
+both, with every failing item in signoff/pending, and exited 0. The analog core's power
+rose from 0.868 to 0.889 mW at typical with the cascode line.
 
 ## Slice layout
 
 ![Slice layout](doc/img/slice_layout.png)
 
 layout/slice.py draws the slice with klayout.db from the sizes in the netlists, 331.1 by
-99.6 um (32,973 um2), and `make layout` writes build/gds/slice.gds. The units, the trim
+102.3 um (33,867 um2), and `make layout` writes build/gds/slice.gds. The units, the trim
 diode and the DAC are interdigitated in rows with dummies at both ends, under guard rings,
 and the gate lines and supplies cross the slice as met4 stripes at a fixed pitch, so seven
 slices abut in a column. Every port and the probed inner nets (x, xcmp_a, xcmp_b) are
 labelled. signoff/slice.toml signs off the slice alone: no DRC violation, an LVS match of
-108 devices and 16 ports, 1,130 fF of extracted wiring, and the comparator delay at 0.5 LSB
-of 4.50 ns at tt, 6.85 ns at ss_cold and 4.09 ns at ff_hot against 15 ns, with its gate
+113 devices and 16 ports, 1,151 fF of extracted wiring, and the comparator delay at 0.5 LSB
+of 5.26 ns at tt, 8.06 ns at ss_cold and 4.76 ns at ff_hot against 15 ns, with its gate
 and bias lines made by the other blocks' schematics as the core would drive them.
 
 ## Getting started
 
 You need the sign-off command `signoff`, which judges every figure against the
 specification; only a run whose last line reads SIGNOFF PASS is signed off. You also need
-ngspice 45 with its shared library, Verilator, Yosys, Magic and Netgen (which the sign-off
-calls for DRC, LVS and extraction), a Python with the klayout module for the layout
-(`$PYTHON_EXE` here), and Python 3.11 with numpy and pytest. From the project's root:
+ngspice 45 with its shared library, Verilator, Icarus Verilog (iverilog and vvp) for the
+logic's testbench, Yosys, Magic and Netgen (which the sign-off calls for DRC, LVS and
+extraction), OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME` for the routed logic,
+OpenVAF for the Verilog-A model, a Python with the klayout module for the layout
+(`$PYTHON_EXE` here), and Python 3.11 with numpy and pytest (matplotlib too, for the
+datasheet's curves).
+From the project's root:
 
 ```
-make build      # the logic library for d_cosim and the slice layout, build/gds/slice.gds
+make build      # the logic library for d_cosim, the slice layout and the model's OSDI library
 make typical    # every bench at typical through signoff sim, nominal devices
 make test       # builds, then runs the unit tests
 ```
@@ -132,12 +146,15 @@ runs the whole sign-off with its corners and mismatch samples, as CI does (.ci/r
 | splitter | ip/splitter.spice | NMOS steering pair, dummy diode, FVF input stage whose gate line feeds the slices, bypass on the follower's gate |
 | reference | ip/reference.spice | IREF diode under a low-voltage cascode, cascode gate, trim bias sinks, pedestal, 3-bit tap with half step |
 | bias | ip/bias.spice | IB diode, one 2 uA comparator bias for each slice, splitter follower gate and dummy bias |
-| fvf_comparator | ip/fvf_comparator.spice | FVF input at 11.5 to 13.5 uA with series R-C compensation, current-comparing gain stage loaded by a resistor to a replica inverter, inverter chain |
+| fvf_comparator | ip/fvf_comparator.spice | FVF input at 11.5 to 13.5 uA with series R-C compensation, current-comparing gain stage whose copies are cascoded from their own replica line vc and loaded by a resistor to a replica inverter, inverter chain |
 | trim_dac | ip/trim_dac.spice | 31 separate 62.5 nA units in binary groups, PMOS steering, always-on half step |
 | slice | ip/slice.spice | mirror leg, base and strapped unit groups, trim diode, DAC, comparator |
 | tacmir_core | ip/tacmir_core.spice | the analog top, with the estimated wire loads between slices that ip/wire_estimates.py writes |
 | slice layout | layout/slice.py, layout/slice_netlist.py | the slice drawn with klayout.db; layout/slice_picture.py makes doc/img/slice_layout.png (`make layout-picture`) |
 | logic | rtl/*.sv | tacmir_logic and its blocks; tacmir_cosim wraps them for d_cosim |
+| logic testbench | tb/*.sv, tacmir/logic.py | self-checking testbench with a behavioural comparator array, and the reset test, both in Icarus (`make logic`) |
+| routed logic | flow/run.sh, flow/config.mk, flow/tacmir_logic.sdc, flow/figures.tcl | the stock OpenROAD flow on sky130hd, then slack at the slow and fast Liberty and power at typical from the routed database (`make flow`, outputs in build/flow) |
+| model | model/tacmir_core_model.va | Verilog-A model of tacmir_core with the core's pins, for OpenVAF (see Model) |
 
 The calibration and its schedule, the error budget and the benches are described in
 doc/design_review.rst, and the failures met while designing in doc/failures.rst.
@@ -146,29 +163,35 @@ doc/design_review.rst, and the failures met while designing in doc/failures.rst.
 
 | Bench | What it does | CPU minutes in the run of record |
 |---|---|---|
-| adc | Whole core with the logic through d_cosim: supply ramp, calibration, ramp from -0.5 to 8.5 LSB at 1/8 LSB a clock, 71 independent samples one a clock, then a second calibration with 4.5 uA on the column | 47.2 (7 runs) |
-| adc300 | The calibration and the same independent samples through a 300 fF column | 10.2 (2 runs) |
-| trim | Static calibration search with the tap, thresholds bisected at the chosen and at mid code, every DAC swept with its input held | 27.8 (10 runs) |
-| drift | Codes found at one end of supply and temperature, thresholds measured at the other, both ways | 7.4 (3 runs) |
-| delay | Toggles of 0.5 and 0.1 LSB about each trimmed threshold, range-end steps to 0.25 and 0.1 LSB past each threshold through 100 and 300 fF, tap steps at 0.1 LSB overdrive with the column on the dummy diode, full-scale step | 24.5 (3 runs) |
-| stability | Middlebrook loop gain of the splitter at 100 and 300 fF and of each comparator's follower, at threshold and both range ends, the follower loop broken at its labelled net in the extracted slice | 6.8 (3 runs) |
-| noise | .noise of comparator 4 at its threshold, referred to IIN and integrated from 1 kHz to 10 GHz | 0.6 (3 runs) |
-| slice_delay | The slice configuration's deck: seven extracted slices on the gate line, comparator 4 toggled 0.5 LSB about its own threshold | 0.9 (3 runs) |
-| planted faults | slice_delay at three corners on each faulted copy of the slice configuration | 2.0 (6 runs) |
+| adc | Whole core with the logic through d_cosim: supply ramp, calibration, ramp from -0.5 to 8.5 LSB at 1/8 LSB a clock, 71 independent samples one a clock, then a second calibration with 4.5 uA on the column | 106.7 (7 runs) |
+| adc300 | The calibration and the same independent samples through a 300 fF column | 17.1 (2 runs) |
+| trim | Static calibration search with the tap, thresholds bisected at the chosen and at mid code, every DAC swept with its input held | 49.7 (10 runs) |
+| drift | Codes found at one end of supply and temperature, thresholds measured at the other, both ways | 13.1 (3 runs) |
+| delay | Toggles of 0.5 and 0.1 LSB about each trimmed threshold, range-end steps to 0.25 and 0.1 LSB past each threshold through 100 and 300 fF, tap steps at 0.1 LSB overdrive with the column on the dummy diode, full-scale step | 44.9 (3 runs) |
+| stability | Middlebrook loop gain of the splitter at 100 and 300 fF and of each comparator's follower, at threshold and both range ends, the follower loop broken at its labelled net in the extracted slice | 8.6 (3 runs) |
+| noise | .noise of comparator 4 at its threshold, referred to IIN and integrated from 1 kHz to 10 GHz | 0.7 (3 runs) |
+| model | Block simulations of the core give the Verilog-A model its parameters and the transistors' trimmed thresholds; the model calibrates through the logic, converts a coherent sine and is swept for its own thresholds | 21.1 (10 runs) |
+| slice_delay | The slice configuration's deck: seven extracted slices on the gate line, comparator 4 toggled 0.5 LSB about its own threshold | 1.6 (3 runs) |
+| logic | The self-checking logic testbench and the reset test in Icarus | 0.0 (1 run, under 2 s) |
+| flow | The stock OpenROAD flow on the logic, then slack, route violations and power from the routed database | 2.0 (1 run) |
+| planted faults | slice_delay at three corners on each faulted copy of the slice configuration, the logic bench on the faulted logic, and the model bench at tt on two mismatch samples of the faulted reference | 4.6 (7 runs) for the first two; the model fault's two runs are inside signoff's own fault command and are not counted by tacmir.runtimes |
 
-The run of record took 127.5 CPU minutes and 18.7 minutes on eight cores, with eight runs
-at a time, within the budget of 140 CPU minutes and 30 minutes. Two earlier clean-clone
-runs of the same benches took 177.0 and 222.0 CPU minutes: the adc decks then ran with the
-trtol of 1 that ngspice sets for the whole circuit when XSPICE devices are present and a
-0.2 ns step ceiling, and the delay bench with 0.1 ns steps. The adc decks now keep the
-analog trtol of 7 (`set xtrtol=7`) under a 0.5 ns ceiling: on the adc deck at ss_cold,
-mismatch sample 1, run alone, this took 451 s against 814 s, changed no code and no trim
-code, and moved no ramp threshold by more than 0.5 nA. The delay bench now steps at 0.2 ns:
-at ss_cold this moved no row's figure by more than 0.04 ns. The spread between runs on the
-machine's shared cores is large (the same benches differed by 45 CPU minutes), so the
-margin under 140 is not large. The minutes are the summed run times of each bench's
-single-threaded runs over both configurations and the planted faults, printed by
-`python3 -m tacmir.runtimes` at the end of .ci/run.
+The run of record took 262.5 CPU minutes of user time (bash `time` round .ci/run) and 45.3
+minutes on eight cores, against the budget of 190 CPU minutes and 30 minutes, so the budget
+is not met and stands in signoff/pending. On a machine with two cores it would take about
+130 minutes, over CI's 120. The earlier run of record (82a8e39) took 127.5 CPU minutes for
+the transistor benches alone. This run adds the model bench, the model fault's two runs,
+the flow and the logic bench, about 30 CPU minutes, and every transistor bench ran about
+1.8 times longer a run (adc 106.7 against 47.2). That factor is the machine's, not the
+cascode's: the adc bench at tt with nominal devices, run alone twice at once after CI,
+took 806 s of CPU without the gain-stage cascode (commit a3526fe) and 834 s with it
+(06aa9f0). The same benches took 127.5 to 222.0 CPU minutes in three earlier runs. The adc
+decks keep the analog trtol of 7 (`set xtrtol=7`) under a 0.5 ns step ceiling, because
+ngspice otherwise sets trtol to 1 for the whole circuit when XSPICE devices are present, and
+the delay bench steps at 0.2 ns. The minutes in the table are the summed run times of each
+bench's single-threaded runs over both configurations and the planted faults, printed by
+`python3 -m tacmir.runtimes` at the end of .ci/run. They run from each run's command file,
+which signoff may write before the run gets a core, so they can exceed the CPU time.
 
 The whole-circuit bench (adc) runs the logic through ngspice's d_cosim with a Verilator
 library that `make build` makes in build/cosim. ngspice's stock Verilator shim reads output
@@ -176,27 +199,113 @@ bits with a 32-bit mask, which loses bits 32 to 43 of the 44-bit output vector, 
 build stages a copy of the shim with 64-bit masks in build/ and never edits the installed
 one.
 
+## Model
+
+model/tacmir_core_model.va is a Verilog-A model of tacmir_core with the core's own pins.
+`make model` (part of `make build`) compiles it with OpenVAF to
+build/model/tacmir_core_model.osdi. A deck loads it with `pre_osdi` and wraps it in a
+subcircuit named tacmir_core, so the model stands where the transistors stand and the
+logic drives it through d_cosim as in the adc bench. It has no events. Each comparator is a
+smooth threshold through one pole:
+
+```
+C_k = VDD/2 * (1 + tanh((I_s - s * T_k) / w))    through a lag of time constant tau_k
+T_k = U_k + sum over bits i of (d_i - m_i) * S_k,i
+```
+
+U_k is the threshold at mid code 16, S_k,i the current of DAC bit i referred to the column,
+d_i the trim bit read as a voltage and m_i the bit of code 16. The DAC's half step cannot be
+switched off, so it lies inside U_k. I_s is the column current while input_en is high, and
+the tap's level for its code while tap_en is high. s is the current drawn from IREF over the
+one at which the parameters were taken, so every current scales with IREF. Logic inputs
+switch at half the supply over 30 mV.
+
+The model bench (tacmir/model.py) takes the parameters from block simulations of the core at
+the corner and sample that signoff gives it, with the static fixture of the trim bench.
+
+| Parameter | Meaning | Measured by |
+|---|---|---|
+| untrimmed1 to 7 | U_k, the pin current at the threshold at mid code | bisection of the column source, 3 steps over 0.25 LSB about the threshold that the model predicts from the trimmed one |
+| step1_0 to step7_4 | S_k,i | current out of each slice's x, held at its trimmed threshold voltage, at codes 0, 1, 2, 4, 8 and 16, over the mirror gain from one more point with the column 1 LSB higher |
+| tap_level1 to 7 | the column current that puts the gate line where the tap puts it at code k | the gate line during the static search, read on a line fitted to the gate line against the pin current of the bisection points nearby |
+| tau1 to 7 | tau_k | comparator 4 toggled 0.5 LSB about its trimmed threshold: the mean of its rise and fall delays, from the pin current crossing the threshold to c4 at half the supply, over ln 2; every comparator gets this value |
+| iin_voltage, iin_resistance | the column pin | a line fitted to the pin's voltage against its current over every bisection point |
+| iref_current, iref_drop, ib_current, ib_voltage | the IREF and IB pins | an operating point |
+| iref_resistance, ib_resistance, width, logic_width | 10 kOhm, 10 kOhm, 1 nA and 30 mV | chosen, not measured |
+
+The bench also takes the transistors' trimmed thresholds as the trim bench does: the static
+binary search with the tap, then a bisection of the column source, 4 steps over 0.5 LSB
+about k LSB, at the chosen codes. It then runs the model in ngspice: the supply ramp, the
+calibration through the logic, and a coherent sine of 5 cycles in 512 samples from 0 to
+8 uA on the standard column source. B is read half a clock after the edge that follows each
+sampling edge, and enob_bits is the ENOB of IEEE 1241 with a full scale of 8 codes. A DC
+sweep of the model's column, with the trim codes that its own calibration reached, gives
+the model's thresholds, and threshold_mismatch_lsb is the worst difference from the
+transistors' trimmed thresholds, in the LSB of the IREF pin current over 8. A bisection
+whose threshold lies outside its window is repeated over 1.6 LSB about k LSB.
+
+A sample costs 92 operating points from scratch (up to 101 where a bisection is repeated),
+one short transient and two model runs. An earlier version of the bench with 99 operating
+points took about 85 s of CPU alone. With three runs at a time on the shared machine the
+100 runs of `make model-linearity` took 81 to 148 s each, 110 s on average.
+
+The figures below come from `make model-linearity`, outside a run of record: its samples 1
+to 10 are the sign-off's ten samples at tt. ENOB is from the model. The agreement compares
+the model with the transistors, the slice extracted and splitter, reference and bias
+schematic.
+
+| Figure | Samples 1 to 10 | Samples 1 to 100 |
+|---|---|---|
+| enob_bits | 2.970 to 3.057 bits | 2.632 to 3.057 bits |
+| threshold_mismatch_lsb | 0.021 to 0.060 LSB | 0.011 to 0.084 LSB |
+| tau_ns, from comparator 4 | 12.2 to 12.5 ns | 12.1 to 12.7 ns |
+
+Where the model's calibration stops one code away from the transistors' static search, the
+difference is about one DAC step, 0.045 to 0.060 LSB in seven of the first ten samples. This
+happens when a tap level lies within about 0.02 LSB of a threshold at the next code, which is
+the resolution of the two bisections together. Elsewhere the difference is that resolution
+alone, about 0.02 LSB. The worst of the 100 samples, 0.084 LSB, is such a one-code case, so
+the row's margin is not large.
+
+The long records of the same run are in doc/model_linearity.rst. In samples 13 and 27 one
+comparator's untrimmed threshold lies 1.9 and 1.6 LSB above its place, beyond the trim range,
+and the model's DNL reaches 0.92 and 0.59 LSB. In 10 of the 100 samples the model's ramp
+thresholds lie more than 0.25 LSB from k LSB. In samples 13 and 27 the transistors' trimmed
+threshold of comparator 5, bisected by the bench, lies 0.90 and 0.55 LSB above 5 LSB too, so
+the trim range, not the model, sets these figures. The bench's own threshold_error_lsb is
+that of the model's thresholds.
+
 ## Planted faults
 
 Each fault is a patch that the sign-off applies to a copy of the project, which is rebuilt
 and rerun. signoff/slice.toml lists two, both judged by the slice's delay row.
+signoff/tacmir.toml lists a logic fault, judged by the logic bench, and a circuit fault,
+judged by the model's ENOB: on the faulted copy the sign-off runs `signoff sim` of the model
+bench at tt on mismatch samples 1 and 2, which must print the ENOB row as missed. Two
+samples stand for the row's ten because the slip moves every sample alike, and the ten
+cost about 20 CPU minutes.
 
 | Fault | Slip | Result in the run of record |
 |---|---|---|
-| first_inverter_length | the first inverter's PMOS drawn 1.5 um long in place of 0.15 um, so it no longer equals the replica and loads node b | caught: 36.1 ns at ss_cold against 15 ns |
-| inverters_far_edge | the inverter chain drawn at the slice's far edge, so node b runs across the slice | not caught: 8.77 ns at ss_cold; listed in signoff/pending |
+| first_inverter_length | the first inverter's PMOS drawn 1.5 um long in place of 0.15 um, so it no longer equals the replica and loads node b | caught: 38.5 ns at ss_cold against 15 ns |
+| inverters_far_edge | the inverter chain drawn at the slice's far edge, so node b runs across the slice | not caught: 10.3 ns at ss_cold; listed in signoff/pending |
+| bit0_capture_early | trim bit 0 captured on the edge after its trial value is set, one clock early | caught: 39 failed checks against 0 (logic bench) |
+| tap_unit_on_group_two | one unit of the tap's group of four wired to the group of two, so tap codes 2 to 5 give 3, 4, 3 and 4 units | caught: ENOB 1.654 and 1.801 bits on samples 1 and 2 at tt against 2.5 (model); `signoff sim` exited with 1 |
 
 ## Runs outside CI
 
-Three make targets run longer sweeps through `signoff sim` with nominal devices and write
-their results, failures included. Each run takes one thread, and `JOBS` (3 unless given)
-sets how many go at once.
+These make targets run longer sweeps through `signoff sim` and write their results,
+failures included. All but `make model-linearity` use nominal devices. Each run takes one
+thread, and `JOBS` (3 unless given) sets how many go at once.
 
 | Target | What it runs | Output |
 |---|---|---|
 | `make crossings` | trim, delay, stability, adc and hysteresis at each range crossing, hysteresis at tt, delay at ss_cold for comparison | doc/crossings.rst |
 | `make settling` | full-scale step against column capacitance from 100 fF to 1 pF at tt, ss_cold and ss_hot | doc/settling.rst, doc/settling.csv |
 | `make hysteresis` | the hysteresis bench alone at tt and each crossing, its table printed | terminal |
+| `make overdrive` | comparator delay against overdrive (0.05 to 1 LSB) for comparators 1, 4 and 7 at tt, ss_cold and ff_hot | doc/overdrive.rst, doc/overdrive.csv |
+| `make datasheet-plots`, `make datasheet-table` | the datasheet's curves and results table from a sign-off run, named by DATASHEET_LABEL (needs matplotlib) | doc/img/*.png, doc/datasheet.md |
+| `make model-linearity` | the model bench at tt over 100 mismatch samples, then on each sample's model a ramp at 1/64 LSB a clock for DNL and INL and a coherent sine of 4096 samples | doc/model_linearity.rst |
 
 The crossings are ss_hot (ss, 1.62 V, 85 C), ff_hot_low (ff, 1.62 V, 85 C), ff_cold_high
 (ff, 1.98 V, 0 C), sf and fs (1.8 V, 27 C), and ss_cold_passives_low (ss, 1.62 V, 0 C, with
