@@ -340,6 +340,18 @@ def run_outcome(folder, corner, bench):
     return outcome
 
 
+def corner_figures(folder, corners, bench):
+    """Each corner's figures from its run of bench, or the reason it has none, with the
+    outcomes in the order given; corners is a comma-separated list."""
+    figures_by_corner, outcomes = {}, []
+    for corner in corners.split(","):
+        outcome = run_outcome(folder, corner, bench)
+        outcomes.append(outcome)
+        figures_by_corner[corner] = outcome.figures if outcome.ok else (outcome.reason or "no figure printed")
+        progress(f"{bench}: {corner} took {outcome.wall_minutes:.1f} minutes, {outcome.cpu_minutes:.1f} CPU minutes")
+    return figures_by_corner, outcomes
+
+
 def netlist_words(outcome, cells):
     """Which cells ran extracted and which as schematics."""
     if outcome.schematics is None:

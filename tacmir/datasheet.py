@@ -232,6 +232,22 @@ def save(fig, path, source):
     progress(f"datasheet: wrote {path}")
 
 
+def corner_plot(plt, table, x_name, limit, x_label, y_label, path, log=False):
+    """The worst time at each x for every corner of a sweep's table, against its limit."""
+    rows = read_csv(table, ["corner", x_name, "worst_ns", "status"])
+    found, failed = curves(rows, x_name, "worst_ns")
+    fig, axes = figure(plt)
+    for corner, points in found.items():
+        axes.plot(*zip(*worst_by_x(points)), "o-", label=corner)
+    axes.axhline(limit, color="red", linewidth=0.8)
+    if log:
+        axes.set_xscale("log")
+    axes.set_xlabel(x_label)
+    axes.set_ylabel(y_label)
+    axes.legend(fontsize=7)
+    save(fig, path, f"{table}, {failed} failed rows left out")
+
+
 def draw(arguments):
     import matplotlib
     matplotlib.use("Agg")
@@ -283,30 +299,11 @@ def draw(arguments):
     axes.legend(fontsize=7)
     save(fig, os.path.join(arguments.out, "trim.png"), source)
 
-    # Delay against overdrive
-    rows = read_csv(arguments.overdrive, ["corner", "overdrive_lsb", "worst_ns", "status"])
-    found, failed = curves(rows, "overdrive_lsb", "worst_ns")
-    fig, axes = figure(plt)
-    for corner, points in found.items():
-        axes.plot(*zip(*worst_by_x(points)), "o-", label=corner)
-    axes.axhline(15, color="red", linewidth=0.8)
-    axes.set_xscale("log")
-    axes.set_xlabel("Overdrive (LSB)")
-    axes.set_ylabel("Delay (ns)")
-    axes.legend(fontsize=7)
-    save(fig, os.path.join(arguments.out, "overdrive.png"), f"{arguments.overdrive}, {failed} failed rows left out")
-
-    # Settling against column capacitance
-    rows = read_csv(arguments.settling, ["corner", "column_ff", "worst_ns", "status"])
-    found, failed = curves(rows, "column_ff", "worst_ns")
-    fig, axes = figure(plt)
-    for corner, points in found.items():
-        axes.plot(*zip(*worst_by_x(points)), "o-", label=corner)
-    axes.axhline(35, color="red", linewidth=0.8)
-    axes.set_xlabel("Column capacitance (fF)")
-    axes.set_ylabel("Full-scale step to final code (ns)")
-    axes.legend(fontsize=7)
-    save(fig, os.path.join(arguments.out, "settling.png"), f"{arguments.settling}, {failed} failed rows left out")
+    # Delay against overdrive, and settling against column capacitance
+    corner_plot(plt, arguments.overdrive, "overdrive_lsb", 15, "Overdrive (LSB)", "Delay (ns)",
+                os.path.join(arguments.out, "overdrive.png"), log=True)
+    corner_plot(plt, arguments.settling, "column_ff", 35, "Column capacitance (fF)",
+                "Full-scale step to final code (ns)", os.path.join(arguments.out, "settling.png"))
     return 0
 
 

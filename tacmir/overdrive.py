@@ -167,15 +167,10 @@ def csv_path(path):
 
 
 def table(arguments):
-    from tacmir.crossings import corner_table, run_outcome, sources_text
+    from tacmir.crossings import corner_figures, corner_table, sources_text
 
     corners = corner_table()
-    figures_by_corner, outcomes = {}, []
-    for corner in arguments.corners.split(","):
-        outcome = run_outcome(arguments.folder, corner, "overdrive")
-        outcomes.append(outcome)
-        figures_by_corner[corner] = outcome.figures if outcome.ok else (outcome.reason or "no figure printed")
-        progress(f"overdrive: {corner} took {outcome.wall_minutes:.1f} minutes, {outcome.cpu_minutes:.1f} CPU minutes")
+    figures_by_corner, outcomes = corner_figures(arguments.folder, arguments.corners, "overdrive")
     write_table(figures_by_corner, corners, sources_text(outcomes), arguments.command, arguments.out)
     progress(f"overdrive: wrote {arguments.out} and {csv_path(arguments.out)}")
     return 1 if any(worst_cell(figures, overdrive) == "failed"

@@ -208,16 +208,11 @@ def write_csv(figures_by_corner, corners, path):
 
 
 def table(arguments):
-    from tacmir.crossings import corner_table, load_sources, run_outcome, sources_text
+    from tacmir.crossings import corner_figures, corner_table, load_sources, sources_text
 
     corners = corner_table()
     step_row = next((row for row in load_sources().get("spec", []) if row.get("figure") == STEP_FIGURE), None)
-    figures_by_corner, outcomes = {}, []
-    for corner in arguments.corners.split(","):
-        outcome = run_outcome(arguments.folder, corner, "settling")
-        outcomes.append(outcome)
-        figures_by_corner[corner] = outcome.figures if outcome.ok else (outcome.reason or "no figure printed")
-        progress(f"settling: {corner} took {outcome.wall_minutes:.1f} minutes, {outcome.cpu_minutes:.1f} CPU minutes")
+    figures_by_corner, outcomes = corner_figures(arguments.folder, arguments.corners, "settling")
     made = sources_text(outcomes)
     write_table(figures_by_corner, corners, made, arguments.command, arguments.out, step_row)
     progress(f"settling: wrote {arguments.out} and {csv_path(arguments.out)}")
