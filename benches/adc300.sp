@@ -109,6 +109,14 @@ Cb1 b1_a 0 5f
 Cb2 b2_a 0 5f
 Ccd cal_done_a 0 5f
 
+* The transient's relative tolerance is ngspice's own 1e-3 rather than the header's 1e-4,
+* which the operating-point searches of the command benches keep. With the header's KLU
+* solver, on the adc deck at tt, at ss and 0 C mismatch sample 2 and at ff and 85 C sample 1,
+* it changed no code, trim code or cycle count against 1e-4 with the Sparse solver, moved no
+* ramp threshold by more than 0.4 nA and took at most 0.35 ns off the smallest sample margin;
+* the run took half the CPU time (Design failures, sign-off run over its CPU budget)
+.option reltol=1e-3
+
 .control
 set num_threads=1
 save v(clk_pin) i(viin) i(viref) i(vvdd) v(vdd)

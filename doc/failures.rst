@@ -213,6 +213,61 @@ first 1024 characters of a command, and the sequence of 15 levels, written as Py
 repr of each time and current, came to about 1,400 characters, so the last number lost its
 exponent without any message. The benches' sources are now written with ten significant
 digits, and the ngspice session refuses any command over 1024 characters instead of running
-its cut form. With the thresholds of this run at tt, the delay bench's longest sequence
+its cut form. A later CI run showed that a command of exactly 1024 characters is not safe
+either: the shared library copies the command into a 1024-byte buffer with strncpy, so the
+copy has no terminating zero, and the test command at the old limit ran with bytes from
+beyond the buffer (the shell was asked to run a garbled name). The limit is now 1023
+characters. With the thresholds of this run at tt, the delay bench's longest sequence
 came to 885 characters. A cut number there would have put amperes on the column and
 failed the bench's measures, which has not happened in CI, but the margin was small.
+
+Sign-off run over its CPU budget
+--------------------------------
+
+The clean-clone run of 06aa9f0 took 262.5 CPU minutes against 190. Two causes in the
+simulations, both found with ngspice's `rusage` on the trim bench's fixture at tt. Every
+operating point went straight to gmin stepping (`option noopiter`, from an early state of
+the core where plain Newton from zero did not converge): about 110 Newton iterations of
+about 4 ms each, and Sparse 1.3 reordered the 5,196-equation matrix for 0.25 s at every
+operating point. And the whole-circuit decks ran at the reltol of 1e-4 that only the
+threshold searches need. Fixed: every bench now uses the KLU solver (an option of the
+header), which reorders in 3 ms and gives the same figures to the printed digits on the
+trim bench at tt and at ss_cold samples 1 and 2, the drift, stability and delay benches at
+ss_cold and the model bench at tt samples 1 and 2; the fixture's operating points start with
+plain Newton, which converged in 42 iterations, and fall back on gmin stepping where it
+fails, except in the delay bench, where it failed on 118 of 167 and cost more than it saved;
+and the adc decks run at reltol 1e-3, which on the adc deck at tt, at ss_cold sample 2 and at
+ff_hot sample 1 changed no code, trim code or cycle count, moved no ramp threshold by more
+than 0.4 nA and took at most 0.35 ns off the smallest sample margin. With all three the adc
+deck at ss_cold sample 2 took 327 s of CPU against 649 s in the same batch of runs, and the
+trim bench at tt 170 s against 274 s. A step ceiling of 1 ns instead of 0.5 ns on the adc
+deck saved only 11 % at ss_cold sample 2 and moved the sample margin, and was not taken;
+nor was a 0.4 ns step in the delay bench, which saved 10 % at ss_cold and moved the gate
+line's settling time by 0.24 ns.
+
+Reruns outside the sign-off simulated another circuit
+-----------------------------------------------------
+
+A/B reruns of the adc deck, started as plain `ngspice -b run.sp` in copies of signoff's run
+folders, gave at ss_cold sample 2 about 25 uA more supply current from 400 ns on, and trim
+codes up to 12 apart from the run of record, with every variant of step and tolerance
+agreeing with the others. The cause was not the circuit: signoff starts ngspice with its
+own start-up file (SPICE_USERINIT_DIR, with `set ngbehavior=hsa`), and without it the
+kit's models read differently. With that start-up file the rerun of the same deck repeated
+the run of record to the last printed digit. A rerun of a signoff run folder has to set
+SPICE_USERINIT_DIR to the run's spice folder.
+
+Busy calibration one code apart at ss_cold sample 2
+----------------------------------------------------
+
+Not fixed; the row busy_calibration stays in signoff/pending. At ss_cold mismatch sample 2
+the adc bench's first, idle calibration gives comparator 2 code 20 and the second, with
+4.5 uA held on the column, gives 19; the static search of the trim bench at the same sample
+gives 19. Reruns of the same deck with signoff's start-up file show what decides it: with
+reltol 1e-4 and the Sparse solver (the run of record) the idle calibration gives 20, with
+the KLU solver 19, and with reltol 1e-3, with or without KLU, and with a 1 ns step ceiling
+again 20; no other code of the sample moved. A last decision that the linear solver's
+rounding tips has an overdrive below what the simulation resolves, far below the
+comparator's input noise (22.5 nA rms at ff_hot), so the held current is not shown to be its
+cause. A row of zero differing codes needs a search whose last decision cannot sit on the
+tap; that is a change of the calibration schedule, still to be reviewed.

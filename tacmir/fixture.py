@@ -226,11 +226,14 @@ class Core:
         return self.session.value("i(viref)") / 8
 
 
-def open_core(env, log_name, extra="", top="tacmir_core", top_extra=""):
+def open_core(env, log_name, extra="", top="tacmir_core", top_extra="", gmin_first=False):
+    """The core fixture in a new session. Its operating points start with plain Newton from
+    zero, which converged in 42 iterations at tt where gmin stepping took about 110, and
+    ngspice falls back on gmin stepping where it fails; gmin_first skips that first try."""
     session = Session(os.path.join(env["folder"], log_name))
     session.load(core_netlist(env["header"], env["netlist"], env["vdd"], extra, top, top_extra))
-    # Go straight to gmin stepping: from zero the comparators never converge by plain Newton
-    session.command("option noopiter")
+    if gmin_first:
+        session.command("option noopiter")
     core = Core(session, env["vdd"], env["temp"])
     core.levels = {"input_en": 0, "tap_en": 1, "tap0": 1, "tap1": 0, "tap2": 0}
     core.levels.update({f"trim{bit}": (TRIM_MID >> (bit % 5)) & 1 for bit in range(35)})

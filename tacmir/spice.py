@@ -35,7 +35,7 @@ _BG_RUNNING = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes
 # Messages that mean the last command did not do its job
 _FATAL = ("error", "singular matrix", "timestep too small", "no convergence", "could not find", "aborted", "not found")
 _HARMLESS = ("warning", "note:", "no error", "no errors")
-MAX_COMMAND = 1024
+MAX_COMMAND = 1023
 
 
 def _library_path():
@@ -93,8 +93,10 @@ class Session:
         return 0
 
     def command(self, text, check=True):
-        # ngspice keeps only the first 1024 characters of a command and runs the rest
-        # silently, which turns a cut number such as 6.13e-06 into 6.13
+        # ngspice copies a command into a 1024-byte buffer without room for its end:
+        # a longer command runs cut, which turns 6.13e-06 into 6.13, and one of exactly
+        # 1024 characters runs with whatever follows the buffer in memory
+        # (strncpy in runc of the ngspice shared library)
         if len(text) > MAX_COMMAND:
             raise SpiceError(f"ngspice command of {len(text)} characters is longer than {MAX_COMMAND}: '{text[:60]} ...'")
         start = len(self.lines)

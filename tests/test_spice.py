@@ -37,4 +37,4 @@ def test_a_command_at_the_limit_runs_and_a_longer_one_fails():
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     assert "last kept" in lines
-    assert any(line.startswith("refused:") and "1025 characters" in line for line in lines)
+    assert any(line.startswith("refused:") and "1024 characters" in line for line in lines)
