@@ -109,13 +109,8 @@ Cb1 b1_a 0 5f
 Cb2 b2_a 0 5f
 Ccd cal_done_a 0 5f
 
-* The transient's relative tolerance is ngspice's own 1e-3 rather than the header's 1e-4,
-* which the operating-point searches of the command benches keep. With the header's KLU
-* solver, on the adc deck at tt, at ss and 0 C mismatch sample 2 and at ff and 85 C sample 1,
-* it changed no code, trim code or cycle count against 1e-4 with the Sparse solver, moved no
-* ramp threshold by more than 0.4 nA and took at most 0.35 ns off the smallest sample margin;
-* the run took half the CPU time (Design failures, sign-off run over its CPU budget)
-.option reltol=1e-3
+* Unlike the adc deck, this one keeps the header's reltol of 1e-4: at ss and 0 C, where one
+* sample is already about 2.6 ns late, reltol 1e-3 made a second one wrong (2 of 71 against 1)
 
 .control
 set num_threads=1

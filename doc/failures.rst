@@ -236,9 +236,13 @@ trim bench at tt and at ss_cold samples 1 and 2, the drift, stability and delay 
 ss_cold and the model bench at tt samples 1 and 2; the fixture's operating points start with
 plain Newton, which converged in 42 iterations, and fall back on gmin stepping where it
 fails, except in the delay bench, where it failed on 118 of 167 and cost more than it saved;
-and the adc decks run at reltol 1e-3, which on the adc deck at tt, at ss_cold sample 2 and at
-ff_hot sample 1 changed no code, trim code or cycle count, moved no ramp threshold by more
-than 0.4 nA and took at most 0.35 ns off the smallest sample margin. With all three the adc
+and the adc deck runs at reltol 1e-3, which at tt, at ss_cold sample 2 and at ff_hot
+sample 1 changed no code, trim code or cycle count, moved no ramp threshold by more than
+0.4 nA and took at most 0.35 ns off the smallest sample margin. In the first CI run with
+these changes the 300 fF deck, also at reltol 1e-3, gave 2 wrong samples at ss_cold
+against 1 (its failing sample is about 2.6 ns late), so it went back to 1e-4; and the noise
+bench gave no figure, because ngspice 45 refuses .noise with KLU, so that bench returns to
+Sparse 1.3 before it starts. With all three the adc
 deck at ss_cold sample 2 took 327 s of CPU against 649 s in the same batch of runs, and the
 trim bench at tt 170 s against 274 s. A step ceiling of 1 ns instead of 0.5 ns on the adc
 deck saved only 11 % at ss_cold sample 2 and moved the sample margin, and was not taken;

@@ -28,6 +28,8 @@ def main():
     k = COMPARATOR
     output = f"v({slice_probe(netlist_text(env), k, 'xcmp.b')})"
     core = open_core(env, "noise.log")
+    # ngspice 45 refuses .noise with the header's KLU solver
+    core.session.command("option sparse")
     core.set_tap(0)
     core.set_input(True)
 
