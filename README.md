@@ -244,36 +244,36 @@ the model's thresholds, and threshold_mismatch_lsb is the worst difference from 
 transistors' trimmed thresholds, in the LSB of the IREF pin current over 8. A bisection
 whose threshold lies outside its window is repeated over 1.6 LSB about k LSB.
 
-A sample costs 92 operating points from scratch (up to 101 where a bisection is repeated),
-one short transient and two model runs. An earlier version of the bench with 99 operating
-points took about 85 s of CPU alone. With three runs at a time on the shared machine the
-100 runs of `make model-linearity` took 81 to 148 s each, 110 s on average.
+A sample costs about 92 operating points, one short transient and two model runs. In the
+run below, six at a time on the shared machine, a sample's bench took 50 to 114 s of CPU,
+67 s on average; the run before the KLU solver and plain Newton took 110 s on average.
 
-The figures below come from `make model-linearity`, outside a run of record: its samples 1
-to 10 are the sign-off's ten samples at tt. ENOB is from the model. The agreement compares
-the model with the transistors, the slice extracted and splitter, reference and bias
-schematic.
+The figures below come from `make model-linearity` of commit 3f02dc3, outside a run of
+record: its samples 1 to 10 are the sign-off's ten samples at tt. ENOB is from the model.
+The agreement compares the model with the transistors, the slice extracted and splitter,
+reference and bias schematic.
 
 | Figure | Samples 1 to 10 | Samples 1 to 100 |
 |---|---|---|
-| enob_bits | 2.970 to 3.057 bits | 2.632 to 3.057 bits |
-| threshold_mismatch_lsb | 0.021 to 0.060 LSB | 0.011 to 0.084 LSB |
-| tau_ns, from comparator 4 | 12.2 to 12.5 ns | 12.1 to 12.7 ns |
+| enob_bits | 2.989 to 3.040 bits | 2.766 to 3.053 bits |
+| threshold_mismatch_lsb | 0.021 to 0.069 LSB | 0.009 to 0.085 LSB |
+| tau_ns, from comparator 4 | 13.3 to 13.5 ns | 13.2 to 13.8 ns |
 
 Where the model's calibration stops one code away from the transistors' static search, the
-difference is about one DAC step, 0.045 to 0.060 LSB in seven of the first ten samples. This
-happens when a tap level lies within about 0.02 LSB of a threshold at the next code, which is
-the resolution of the two bisections together. Elsewhere the difference is that resolution
-alone, about 0.02 LSB. The worst of the 100 samples, 0.084 LSB, is such a one-code case, so
-the row's margin is not large.
+difference is about one DAC step: in samples 1, 7, 9 and 10 of the first ten, on one or two
+comparators, 0.052 to 0.069 LSB. This happens when a tap level lies within about 0.02 LSB of
+a threshold at the next code, which is the resolution of the two bisections together.
+Elsewhere the difference is that resolution alone, about 0.021 LSB. The worst of the 100
+samples, 0.085 LSB (sample 99, comparators 2 and 6), is such a case, so the row's margin is
+not large.
 
-The long records of the same run are in doc/model_linearity.rst. In samples 13 and 27 one
-comparator's untrimmed threshold lies 1.9 and 1.6 LSB above its place, beyond the trim range,
-and the model's DNL reaches 0.92 and 0.59 LSB. In 10 of the 100 samples the model's ramp
-thresholds lie more than 0.25 LSB from k LSB. In samples 13 and 27 the transistors' trimmed
-threshold of comparator 5, bisected by the bench, lies 0.90 and 0.55 LSB above 5 LSB too, so
-the trim range, not the model, sets these figures. The bench's own threshold_error_lsb is
-that of the model's thresholds.
+The long records of the same run are in doc/model_linearity.rst. In 7 of the 100 samples the
+model's threshold error after trim passes 0.25 LSB (worst 0.674 LSB, sample 80), and in one
+its DNL passes 0.5 LSB (0.643 LSB, sample 46). In each of the seven one comparator's search
+ends at code 0 or 31, on the transistors as on the model, and the two agree within 0.053 LSB
+there: the untrimmed offset lies beyond the trim DAC's span of 1 LSB either way, so the trim
+range, not the model, sets these figures. They stand in signoff/pending. The bench's own
+threshold_error_lsb is that of the model's thresholds.
 
 ## Planted faults
 

@@ -153,15 +153,23 @@ Seven slices abut in a column.
 
 ## Limitations
 
-These rows are not met in the run named above, and each is listed with its reason in
-signoff/pending.
+These rows are not met in the run named above, or in the runs outside CI named with them,
+and each is listed with its reason in signoff/pending.
 
 - With the column at 300 fF, one of 71 independent samples reads one code high at ss_cold
   and at ff_hot (a step from -0.5 to 6.5 LSB reads 7). Use a column of 100 fF, or allow one
   extra clock after a step up of more than 6 LSB.
-- When the column carries a current during calibration, one comparator's trim code can
-  differ by one step from the idle calibration at ss_cold (busy_calibration). Hold the
+- At ss_cold, mismatch sample 2, comparator 2's trim code differs by one DAC step (about
+  0.06 LSB) between the idle calibration and one with 4.5 uA held on the column
+  (busy_calibration). That last search decision sits within the simulation's resolution of
+  the tap, far below the comparator's input noise, and the linear solver's rounding alone
+  tips it, so a part calibrates to either code there whatever the column carries. Hold the
   column idle during calibration where you can.
+- The trim DAC spans 1 LSB either way, and in 7 of 100 mismatch samples at tt one
+  comparator's untrimmed offset lies beyond it (`make model-linearity`, model with
+  parameters from the transistors): the threshold error after trim reaches 0.67 LSB and the
+  DNL 0.64 LSB there. The ten samples of the sign-off all meet their rows. Expect about that
+  share of parts to miss the threshold error until the untrimmed spread is reduced.
 
 ## Verification
 
