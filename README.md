@@ -84,12 +84,17 @@ about 20 uW and 1.2 ns of comparator delay at ss_cold (doc/design_review.rst, re
 cascode gate line). The tap decision now counts the routed logic's own clock-to-tap delay
 at the slow Liberty and the trim flop's setup, 3.3 ns in place of 1.5 ns. The untrimmed
 spread reaches 1.23 LSB in one of the ten samples, so the trim range has little margin in
-that sample.
+that sample; in 7 of the 100 samples of `make model-linearity` it passes the trim range, and
+the threshold error after trim reaches 0.674 LSB (Model, and signoff/pending).
 
-Run of record: .ci/run in a clean clone of commit 06aa9f0 on 2026-12-24, which ran
+Run of record: .ci/run in a clean clone of commit 1fad9a1 on 2026-12-24, which ran
 `signoff run` on signoff/tacmir.toml and signoff/slice.toml to the verdict SIGNOFF OPEN for
-both, with every failing item in signoff/pending, and exited 0. The analog core's power
-rose from 0.868 to 0.889 mW at typical with the cascode line.
+both, with every failing item in signoff/pending, and exited 0. Every figure in the tables
+is the same to its printed digits as in the run before (06aa9f0), which used the Sparse
+solver and gmin stepping for every operating point. The smallest margin of the independent
+samples, the time by which the last code settled before its sampling edge with 1 ns of
+setup counted, is 1.709 ns at ss_cold sample 1 (1.660 ns in a run of the same circuit
+with the adc deck at reltol 1e-4); every other sample of every corner has at least 3.7 ns.
 
 ## Slice layout
 
@@ -163,35 +168,38 @@ doc/design_review.rst, and the failures met while designing in doc/failures.rst.
 
 | Bench | What it does | CPU minutes in the run of record |
 |---|---|---|
-| adc | Whole core with the logic through d_cosim: supply ramp, calibration, ramp from -0.5 to 8.5 LSB at 1/8 LSB a clock, 71 independent samples one a clock, then a second calibration with 4.5 uA on the column | 106.7 (7 runs) |
-| adc300 | The calibration and the same independent samples through a 300 fF column | 17.1 (2 runs) |
-| trim | Static calibration search with the tap, thresholds bisected at the chosen and at mid code, every DAC swept with its input held | 49.7 (10 runs) |
-| drift | Codes found at one end of supply and temperature, thresholds measured at the other, both ways | 13.1 (3 runs) |
-| delay | Toggles of 0.5 and 0.1 LSB about each trimmed threshold, range-end steps to 0.25 and 0.1 LSB past each threshold through 100 and 300 fF, tap steps at 0.1 LSB overdrive with the column on the dummy diode, full-scale step | 44.9 (3 runs) |
-| stability | Middlebrook loop gain of the splitter at 100 and 300 fF and of each comparator's follower, at threshold and both range ends, the follower loop broken at its labelled net in the extracted slice | 8.6 (3 runs) |
-| noise | .noise of comparator 4 at its threshold, referred to IIN and integrated from 1 kHz to 10 GHz | 0.7 (3 runs) |
-| model | Block simulations of the core give the Verilog-A model its parameters and the transistors' trimmed thresholds; the model calibrates through the logic, converts a coherent sine and is swept for its own thresholds | 21.1 (10 runs) |
-| slice_delay | The slice configuration's deck: seven extracted slices on the gate line, comparator 4 toggled 0.5 LSB about its own threshold | 1.6 (3 runs) |
+| adc | Whole core with the logic through d_cosim: supply ramp, calibration, ramp from -0.5 to 8.5 LSB at 1/8 LSB a clock, 71 independent samples one a clock, then a second calibration with 4.5 uA on the column | 33.1 (7 runs) |
+| adc300 | The calibration and the same independent samples through a 300 fF column | 11.2 (2 runs) |
+| trim | Static calibration search with the tap, thresholds bisected at the chosen and at mid code, every DAC swept with its input held | 29.2 (10 runs) |
+| drift | Codes found at one end of supply and temperature, thresholds measured at the other, both ways | 6.2 (3 runs) |
+| delay | Toggles of 0.5 and 0.1 LSB about each trimmed threshold, range-end steps to 0.25 and 0.1 LSB past each threshold through 100 and 300 fF, tap steps at 0.1 LSB overdrive with the column on the dummy diode, full-scale step | 24.9 (3 runs) |
+| stability | Middlebrook loop gain of the splitter at 100 and 300 fF and of each comparator's follower, at threshold and both range ends, the follower loop broken at its labelled net in the extracted slice | 3.6 (3 runs) |
+| noise | .noise of comparator 4 at its threshold, referred to IIN and integrated from 1 kHz to 10 GHz | 0.6 (3 runs) |
+| model | Block simulations of the core give the Verilog-A model its parameters and the transistors' trimmed thresholds; the model calibrates through the logic, converts a coherent sine and is swept for its own thresholds | 9.3 (10 runs) |
+| slice_delay | The slice configuration's deck: seven extracted slices on the gate line, comparator 4 toggled 0.5 LSB about its own threshold | 1.4 (3 runs) |
 | logic | The self-checking logic testbench and the reset test in Icarus | 0.0 (1 run, under 2 s) |
 | flow | The stock OpenROAD flow on the logic, then slack, route violations and power from the routed database | 2.0 (1 run) |
-| planted faults | slice_delay at three corners on each faulted copy of the slice configuration, the logic bench on the faulted logic, and the model bench at tt on two mismatch samples of the faulted reference | 4.6 (7 runs) for the first two; the model fault's two runs are inside signoff's own fault command and are not counted by tacmir.runtimes |
+| planted faults | slice_delay at three corners on each faulted copy of the slice configuration, the logic bench on the faulted logic, and the model bench at tt on two mismatch samples of the faulted reference | 2.8 (7 runs) for the first two; the model fault's two runs are inside signoff's own fault command and are not counted by tacmir.runtimes |
 
-The run of record took 262.5 CPU minutes of user time (bash `time` round .ci/run) and 45.3
-minutes on eight cores, against the budget of 190 CPU minutes and 30 minutes, so the budget
-is not met and stands in signoff/pending. On a machine with two cores it would take about
-130 minutes, over CI's 120. The earlier run of record (82a8e39) took 127.5 CPU minutes for
-the transistor benches alone. This run adds the model bench, the model fault's two runs,
-the flow and the logic bench, about 30 CPU minutes, and every transistor bench ran about
-1.8 times longer a run (adc 106.7 against 47.2). That factor is the machine's, not the
-cascode's: the adc bench at tt with nominal devices, run alone twice at once after CI,
-took 806 s of CPU without the gain-stage cascode (commit a3526fe) and 834 s with it
-(06aa9f0). The same benches took 127.5 to 222.0 CPU minutes in three earlier runs. The adc
-decks keep the analog trtol of 7 (`set xtrtol=7`) under a 0.5 ns step ceiling, because
-ngspice otherwise sets trtol to 1 for the whole circuit when XSPICE devices are present, and
-the delay bench steps at 0.2 ns. The minutes in the table are the summed run times of each
-bench's single-threaded runs over both configurations and the planted faults, printed by
-`python3 -m tacmir.runtimes` at the end of .ci/run. They run from each run's command file,
-which signoff may write before the run gets a core, so they can exceed the CPU time.
+The run of record took 129.2 CPU minutes (127.4 of user and 1.8 of system time, bash `time`
+round .ci/run) and 22.5 minutes on eight cores, within the budget of 190 CPU minutes and 30
+minutes; on a machine with two cores that is about 65 minutes of simulation, within CI's 120.
+The run before (06aa9f0) took 262.5 CPU minutes and 45.3 minutes. Three changes made the
+difference (Design failures, sign-off run over its CPU budget): every bench uses the KLU
+solver, which reorders the core's matrix in 3 ms where Sparse 1.3 took 0.25 s at every
+operating point; the fixture's operating points try plain Newton before gmin stepping,
+except in the delay bench, where plain Newton mostly failed; and the adc deck runs at
+reltol 1e-3, checked against 1e-4 at tt, ss_cold sample 2 and ff_hot sample 1, where it
+changed no code. The 300 fF deck keeps reltol 1e-4, because 1e-3 made a second of its
+samples wrong, and the noise bench keeps Sparse 1.3, because ngspice refuses .noise with
+KLU. The adc decks keep the analog trtol of 7 (`set xtrtol=7`) under a 0.5 ns step
+ceiling, because ngspice otherwise sets trtol to 1 for the whole circuit when XSPICE
+devices are present, and the delay bench steps at 0.2 ns. The minutes in the table are the
+summed run times of each bench's single-threaded runs over both configurations and the
+planted faults, 124.4 in all, printed by `python3 -m tacmir.runtimes` at the end of .ci/run.
+They run from each run's command file, which signoff may write before the run gets a core,
+so they can exceed the CPU time. The same benches have taken from 0.5 to 1.8 times their
+quiet-machine time in earlier runs on this shared machine.
 
 The whole-circuit bench (adc) runs the logic through ngspice's d_cosim with a Verilator
 library that `make build` makes in build/cosim. ngspice's stock Verilator shim reads output
