@@ -184,7 +184,12 @@ doc/design_review.rst, and the failures met while designing in doc/failures.rst.
 The run of record took 129.2 CPU minutes (127.4 of user and 1.8 of system time, bash `time`
 round .ci/run) and 22.5 minutes on eight cores, within the budget of 190 CPU minutes and 30
 minutes; on a machine with two cores that is about 65 minutes of simulation, within CI's 120.
-The run before (06aa9f0) took 262.5 CPU minutes and 45.3 minutes. Three changes made the
+A check run in a fresh clone of c73656e, which changes only documents and pictures since
+1fad9a1, took 153.2 CPU minutes (151.1 user, 2.1 system) and 26.2 minutes, with every bench
+longer by a like share (adc 41.5, delay 31.2, trim 31.5; 148.1 summed), which is this shared
+machine's variation; that is within 190 but over the 140 CPU minutes that an earlier plan
+set before the model, flow and logic benches. The run before (06aa9f0) took 262.5 CPU
+minutes and 45.3 minutes. Three changes made the
 difference (Design failures, sign-off run over its CPU budget): every bench uses the KLU
 solver, which reorders the core's matrix in 3 ms where Sparse 1.3 took 0.25 s at every
 operating point; the fixture's operating points try plain Newton before gmin stepping,
