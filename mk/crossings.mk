@@ -6,8 +6,10 @@ CROSSINGS_CONFIG := $(CROSSINGS_DIR)/tacmir.toml
 CROSSINGS_CORNERS := ss_hot,ff_hot_low,ff_cold_high,sf,fs,ss_cold_passives_low
 SETTLING_CORNERS ?= tt,ss_cold,ss_hot
 OVERDRIVE_CORNERS ?= tt,ss_cold,ff_hot
+UNTRIMMED_CORNERS ?= tt,ss_cold,ff_hot
+UNTRIMMED_SAMPLES ?= 100
 
-.PHONY: crossings hysteresis settling overdrive crossings-config
+.PHONY: crossings hysteresis settling overdrive untrimmed crossings-config
 
 crossings-config:
 	$(PYTHON) -m tacmir.crossings config $(CROSSINGS_CONFIG)
@@ -38,3 +40,16 @@ overdrive: crossings-config
 		--corners $(OVERDRIVE_CORNERS) --benches overdrive --jobs $(JOBS)
 	$(PYTHON) -m tacmir.overdrive table --folder $(CROSSINGS_DIR)/overdrive --corners $(OVERDRIVE_CORNERS) \
 		--out doc/overdrive.rst --command "make overdrive"
+
+# Untrimmed thresholds over mismatch samples. A corner whose signoff sim fails does not stop
+# the others, and the table counts and lists every failed or missing sample before the target fails.
+untrimmed: build crossings-config
+	@status=0; \
+	for corner in $$(echo "$(UNTRIMMED_CORNERS)" | tr , " "); do \
+		rm -rf $(CROSSINGS_DIR)/untrimmed/$$corner; \
+		$(SIGNOFF) sim $(CROSSINGS_CONFIG) untrimmed --corner $$corner --samples $(UNTRIMMED_SAMPLES) -j $(JOBS) \
+			--out $(CROSSINGS_DIR)/untrimmed/$$corner || status=1; \
+	done; \
+	$(PYTHON) -m tacmir.untrimmed table --folder $(CROSSINGS_DIR)/untrimmed --corners $(UNTRIMMED_CORNERS) \
+		--expected $(UNTRIMMED_SAMPLES) --out doc/untrimmed.rst --command "make untrimmed" || status=1; \
+	exit $$status

@@ -37,6 +37,7 @@ OWN_BENCHES = {
     "hysteresis": {"command": "python3 -m tacmir.hysteresis", "minutes": 20},
     "settling": {"command": "python3 -m tacmir.settling", "minutes": 40},
     "overdrive": {"command": "python3 -m tacmir.overdrive", "minutes": 20},
+    "untrimmed": {"command": "python3 -m tacmir.untrimmed", "minutes": 5},
 }
 CELLS_OF = "trim"
 UNUSED_BY_RUNS = ("doc/", "tests/")

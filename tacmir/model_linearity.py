@@ -44,8 +44,8 @@ def ramp_column():
     return f"Iin 0 iin_s pwl(0 0 {start!r} 0 {start + 1e-9!r} {low!r} {RAMP_START!r} {low!r} {end!r} {high!r})"
 
 
-def bench_figures(log_path):
-    """Figures that the model bench printed for a sample; each must be there once."""
+def bench_figures(log_path, names=BENCH_FIGURES):
+    """Figures that a bench printed for a sample, the model bench's unless named; each must be there once."""
     try:
         with open(log_path) as stream:
             lines = stream.read().splitlines()
@@ -54,7 +54,7 @@ def bench_figures(log_path):
     found = {}
     for line in lines:
         match = FIGURE_LINE.match(line.strip())
-        if match and match.group(1) in BENCH_FIGURES:
+        if match and match.group(1) in names:
             if match.group(1) in found:
                 raise LinearityError(f"{log_path}: {match.group(1)} is printed twice")
             try:
@@ -64,7 +64,7 @@ def bench_figures(log_path):
             if not math.isfinite(value):
                 raise LinearityError(f"{log_path}: {match.group(1)} = {match.group(2)!r} is not a finite number")
             found[match.group(1)] = value
-    absent = [name for name in BENCH_FIGURES if name not in found]
+    absent = [name for name in names if name not in found]
     if absent:
         raise LinearityError(f"{log_path}: no {', '.join(absent)}")
     return found

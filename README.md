@@ -308,8 +308,8 @@ cost about 20 CPU minutes.
 ## Runs outside CI
 
 These make targets run longer sweeps through `signoff sim` and write their results,
-failures included. All but `make model-linearity` use nominal devices. Each run takes one
-thread, and `JOBS` (3 unless given) sets how many go at once.
+failures included. All but `make model-linearity` and `make untrimmed` use nominal devices.
+Each run takes one thread, and `JOBS` (3 unless given) sets how many go at once.
 
 | Target | What it runs | Output |
 |---|---|---|
@@ -319,6 +319,7 @@ thread, and `JOBS` (3 unless given) sets how many go at once.
 | `make overdrive` | comparator delay against overdrive (0.05 to 1 LSB) for comparators 1, 4 and 7 at tt, ss_cold and ff_hot | doc/overdrive.rst, doc/overdrive.csv |
 | `make datasheet-plots`, `make datasheet-table` | the datasheet's curves and results table from a sign-off run, named by DATASHEET_LABEL (needs matplotlib) | doc/img/*.png, doc/datasheet.md |
 | `make model-linearity` | the model bench at tt over 100 mismatch samples, then on each sample's model a ramp at 1/64 LSB a clock for DNL and INL and a coherent sine of 4096 samples | doc/model_linearity.rst |
+| `make untrimmed` | each comparator's threshold at mid trim code over 100 mismatch samples (UNTRIMMED_SAMPLES) at tt, ss_cold and ff_hot, about 20 CPU seconds a sample at tt | doc/untrimmed.rst |
 
 The crossings are ss_hot (ss, 1.62 V, 85 C), ff_hot_low (ff, 1.62 V, 85 C), ff_cold_high
 (ff, 1.98 V, 0 C), sf and fs (1.8 V, 27 C), and ss_cold_passives_low (ss, 1.62 V, 0 C, with
