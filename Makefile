@@ -5,7 +5,8 @@ SIGNOFF ?= signoff
 CONFIG ?= signoff/tacmir.toml
 BENCH ?= adc
 CORNER ?= tt
-BENCHES := adc adc300 trim drift delay stability noise
+BENCHES := adc adc300 trim drift delay stability noise model logic flow
+TYPICAL_JOBS ?= $(shell nproc)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SLICE_GDS := build/gds/slice.gds
 
@@ -29,12 +30,9 @@ test: build
 bench: build
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
-# Every bench at typical, nominal devices
+# Every bench at typical, nominal devices, in one run that shares the cores
 typical: build
-	@for bench in $(BENCHES); do \
-		echo "typical: $$bench"; \
-		$(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
-	done
+	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(TYPICAL_JOBS)
 
 # The whole sign-off: every corner, the mismatch samples and the planted faults
 signoff: build

@@ -32,3 +32,19 @@ model-linearity: build
 	tail -n 5 $(MODEL_LINEARITY_DIR).log; \
 	$(PYTHON) -m tacmir.model_linearity --folder $(MODEL_LINEARITY_DIR) --expected $(MODEL_SAMPLES) --jobs $(JOBS) \
 		--out doc/model_linearity.rst --command "make model-linearity" && exit $$status
+
+# The same records at the two extreme corners, on fewer samples each
+MODEL_CORNER_SAMPLES ?= 50
+MODEL_CORNERS ?= ss_cold ff_hot
+
+.PHONY: model-linearity-corners
+
+model-linearity-corners: build
+	status=0; for corner in $(MODEL_CORNERS); do \
+		out=$(MODEL_LINEARITY_DIR)_$$corner; \
+		$(SIGNOFF) sim $(CONFIG) model --corner $$corner --samples $(MODEL_CORNER_SAMPLES) -j $(JOBS) --out $$out \
+			> $$out.log 2>&1 || status=1; \
+		tail -n 5 $$out.log; \
+		$(PYTHON) -m tacmir.model_linearity --folder $$out --expected $(MODEL_CORNER_SAMPLES) --jobs $(JOBS) \
+			--corner $$corner --out doc/model_linearity_$$corner.rst --command "make model-linearity-corners" || status=1; \
+	done; exit $$status
