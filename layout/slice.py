@@ -36,6 +36,8 @@ MCON = 170
 CONTACT_PITCH = 340
 MCON_PITCH = 360
 STUB = 290
+MET1_SPACE = 140
+SHIFT_TRIES = 20
 SD_EDGE = 125
 STUB_PITCH = 800
 GATE_CONTACT = 140
@@ -719,7 +721,7 @@ def facing_row(resistors, row_devices, chain_devices):
     return before, after
 
 
-def comparator_band(canvas, chain, lower, upper, resistors, capacitors, x0, y0, router=None, offset=None):
+def comparator_band(canvas, chain, lower, upper, resistors, capacitors, x0, y0, router=None, offset=None, skip=0):
     """NMOS row, resistors and MIM top-aligned under a shared channel, PMOS row flipped above.
     Without a router it only plans: it returns the channel's stubs, the upper row's shift and
     the MIM keepouts. With one it draws, and returns the band's top and right edge."""
@@ -748,7 +750,9 @@ def comparator_band(canvas, chain, lower, upper, resistors, capacitors, x0, y0, 
         for shift in range(0, 5000, 50):
             _, upper_stubs = draw_flipped(Canvas(), draw_transistor_row, x0 + shift, 0, upper)
             if track_order(lower_stubs + upper_stubs) is not None:
-                return lower_stubs + upper_stubs, shift, [mim] if capacitors else []
+                if skip == 0:
+                    return lower_stubs + upper_stubs, shift, [mim] if capacitors else []
+                skip -= 1
         raise SystemExit("no shift of the comparator's upper row untangles its channel")
 
     lower_stubs, _, right = lower_half(canvas)
@@ -769,6 +773,43 @@ def stripe_positions():
         positions[net] = snap(x)
         x += STRIPE_GATE_CLEAR if net == "n_gate" else STRIPE_PITCH
     return positions
+
+
+def place(plan, chain, lower, upper, resistors, capacitors, stripe_x, band, x0, skip):
+    """Rows, channels and the comparator band, drawn with the comparator's skip-th untangled shift."""
+    scratch = Canvas()
+    channel_stubs = []
+    for row in plan:
+        _, stubs = draw_transistor_row(scratch, row, x0, 0)
+        channel_stubs.append(stubs)
+    comparator_stubs, offset, keepouts = comparator_band(Canvas(), chain, lower, upper, resistors, capacitors, x0, 0, skip=skip)
+    channel_stubs.append(comparator_stubs)
+    keepouts = [(x1, x2, len(plan)) for x1, x2 in keepouts]
+
+    canvas = Canvas()
+    router = Router(canvas, stripe_x, band + 1000)
+    trunk_count = router.plan(channel_stubs, keepouts)
+    print(f"{trunk_count} trunks between channels", flush=True)
+
+    y = 1000
+    right_edge = x0
+    for row in plan:
+        bbox, stubs = draw_transistor_row(canvas, row, x0, y)
+        print(f"row {row.name}: {len(row.devices)} devices, {(bbox[2] - bbox[0]) / 1000:.1f} um wide", flush=True)
+        y = router.channel(stubs, bbox[3])
+        right_edge = max(right_edge, bbox[2])
+    y, right = comparator_band(canvas, chain, lower, upper, resistors, capacitors, x0, y, router, offset)
+    print(f"comparator: upper row shifted by {offset / 1000:.2f} um", flush=True)
+    right_edge = max(right_edge, right)
+    router.draw_trunks()
+
+    return canvas, router, y, right_edge
+
+
+def met1_clear(canvas):
+    """No metal 1 spacing below the rule between separate shapes."""
+    metal = db.Region(canvas.top.shapes(canvas.index["met1"])).merged()
+    return metal.space_check(MET1_SPACE).is_empty()
 
 
 def build(netlists=NETLISTS, output=OUTPUT):
@@ -808,32 +849,16 @@ def build(netlists=NETLISTS, output=OUTPUT):
     band = snap(max(stripe_x.values()) + STRIPE_PITCH / 2)
     x0 = band + 1500
 
-    # draw every block once to learn the nets of each channel, then place for real
-    scratch = Canvas()
-    channel_stubs = []
-    for row in plan:
-        _, stubs = draw_transistor_row(scratch, row, x0, 0)
-        channel_stubs.append(stubs)
-    comparator_stubs, offset, keepouts = comparator_band(Canvas(), chain, lower, upper, resistors, capacitors, x0, 0)
-    channel_stubs.append(comparator_stubs)
-    keepouts = [(x1, x2, len(plan)) for x1, x2 in keepouts]
-
-    canvas = Canvas()
-    router = Router(canvas, stripe_x, band + 1000)
-    trunk_count = router.plan(channel_stubs, keepouts)
-    print(f"{trunk_count} trunks between channels", flush=True)
-
-    y = 1000
-    right_edge = x0
-    for row in plan:
-        bbox, stubs = draw_transistor_row(canvas, row, x0, y)
-        print(f"row {row.name}: {len(row.devices)} devices, {(bbox[2] - bbox[0]) / 1000:.1f} um wide", flush=True)
-        y = router.channel(stubs, bbox[3])
-        right_edge = max(right_edge, bbox[2])
-    y, right = comparator_band(canvas, chain, lower, upper, resistors, capacitors, x0, y, router, offset)
-    print(f"comparator: upper row shifted by {offset / 1000:.2f} um", flush=True)
-    right_edge = max(right_edge, right)
-    router.draw_trunks()
+    # draw every block once to learn the nets of each channel, then place for real; where
+    # two stubs of the comparator's facing rows end on neighbouring tracks too close for
+    # metal 1, take the next shift of the upper row that untangles the channel
+    for skip in range(SHIFT_TRIES):
+        placed = place(plan, chain, lower, upper, resistors, capacitors, stripe_x, band, x0, skip)
+        if met1_clear(placed[0]):
+            break
+    else:
+        raise SystemExit(f"no metal-1-clear comparator channel in {SHIFT_TRIES} shifts")
+    canvas, router, y, right_edge = placed
 
     # stripes and labels
     height = y + 1000
