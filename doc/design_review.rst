@@ -440,3 +440,175 @@ ss_cold with its 2 uA bias, puts 0.152 V across each cascode against a saturatio
 0.071 V, a margin of 82 mV, with c1 and c2 18 mV below x and vc equal to vb. With mismatch
 (seeds 1 to 10 of the same deck) vc - vb spread from -113 to +38 mV, and the smallest margin
 was 17 mV. The margins at tt and ff_hot were 174 and 327 mV with nominal devices.
+
+Review of the mismatch budget
+-----------------------------
+
+The circuit with the slice extracted was read against the kit's mismatch figures, with a
+Monte Carlo of the comparator alone at each corner, and the project's 100-sample model
+records and a test of independent samples at ss, 1.62 V and 85 C were measured beside it.
+The aim it set is |mean| + 3.7 sigma of every comparator's untrimmed threshold at most
+0.9 LSB at tt, ss_cold and ff_hot, so that fewer than one converter in 1,000 has a comparator
+beyond the trim span less margin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - 7 of 100 converters at tt have a comparator whose untrimmed offset lies beyond the
+       trim span, so the threshold error after trim reaches 0.674 LSB and one DNL 0.643 LSB.
+       In a 60-sample Monte Carlo of the comparator alone the untrimmed sigma was 0.53 uA at
+       tt, 0.62 at ff_hot and 0.37 at ss_cold, about 0.46 uA of it from the first inverter's
+       trip point against its replica.
+     - serious
+     - Partly fixed. The follower bias went from 12.5 to 4.2 uA with a catcher on node a, the
+       feedback device and its copies went to 0.7/2.86 um, and the first inverter and
+       replica to 2.25 times the minimum width with a 74 kOhm load. The comparator alone is
+       now 0.17 uA at tt, 0.15 at ss_cold and 0.19 at ff_hot (40 samples each). The mirror
+       legs keep 1/2 um, because the same area in stronger inversion (0.7/2.86 um) lowers the
+       gate line's transconductance by a third and needs 1.27 V of gate voltage at 11.5 uA
+       at ss_cold; that change is still to be designed.
+     - make untrimmed (Untrimmed thresholds); make model-linearity and
+       make model-linearity-corners (Model linearity); project row untrimmed_error
+   * - 2
+     - The trim span is set by a 4/1 um sink pair in weak inversion, 9.2 % for the pair.
+     - serious
+     - Sinks of 2/16 um on their own diode of four such units at 4 uA. A single 8/16 um diode
+       gave 12 % less sink current (Design failures).
+     - trim bench: dac_step_min_lsb and dac_step_max_lsb; make untrimmed
+   * - 3
+     - The drift bench runs nominal devices and shows only the common drift.
+     - serious
+     - Project rows drift_threshold_samples and drift_dnl_samples run the drift bench on
+       the two mismatch samples at ff_hot.
+     - drift bench with samples 1 and 2 at ff_hot
+   * - 4
+     - A catcher that sources current into x below its resting level must leak under 5 nA at
+       threshold yet source about 5 uA at the top of the range, which costs about 0.3 V of
+       x at 85 C.
+     - serious
+     - The catcher acts on node a, which rests about 0.3 V above the level where it
+       conducts, not on x. With nominal devices x stays at 0.506 V at ff_hot with an 8.5 uA
+       pull (comparator alone). Its leakage at threshold at ff_hot was 3 nA on average and
+       19 nA at worst over 30 samples, but a later review put its tail at 0.2 to 0.4 uA at
+       the one-in-1,000 level (see the next table).
+     - delay bench: x_window; drift rows; make untrimmed at ff_hot
+   * - 5
+     - Trim sinks of 2/16 um take their gate line to 1.5 to 2 pF, beyond what 1 uA charges
+       within the 1.4 us reset.
+     - serious
+     - Their diode runs at 4 uA. The reset is unchanged.
+     - adc bench at ss_cold: supply ramp, calibration and cal_cycles
+   * - 6
+     - The replica inverter draws about 12 uA a slice at tt and 48 uA at ff_hot.
+     - moderate
+     - Not fixed. The decision still rests on the replica, now at 2.25 times the width, so
+       it draws more. The analog power fell from 0.889 to 0.708 mW at tt through the
+       follower's cut, against the 0.5 mW that was aimed for (signoff/pending).
+     - adc bench: power row
+   * - 7
+     - Independent levels 0.3 LSB inside a code leave only 1.4 ns before the sampling edge
+       at ss, 1.62 V and 85 C.
+     - moderate
+     - The new comparator is no slower in the range-end step (30.5 ns at ss_cold against
+       32.2 before, schematic splitter with the extracted slice).
+     - make crossings; delay bench: range_step
+
+Review of the comparator change
+-------------------------------
+
+Two changes were reviewed before they were built, each by one reviewer who had only the
+specification and the plan. The first proposal kept the follower bias per slice at the
+slice's own worst pull and decided with an NMOS pair comparing b with a replica line. The
+reviewer found it too slow, short of headroom at ss_cold and short of the yield aim, and
+asked for a catcher with a uniform bias instead. The second proposal was that catcher with
+a 4.3 uA bias, a first inverter and replica 1.5 times longer and wider, and the other sizes
+above. The built circuit answers the second review's findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The pair's tail, a copy of the slice's bias, slews node p at 0.5 to 1.7 uA: 17 to
+       80 ns at 0.5 LSB, and the pair adds about 170 fF of Miller load to b.
+     - serious
+     - The pair was not built. The decision stays with the first inverter and its replica.
+     - slice row delay_extracted; delay bench: delay, resolution
+   * - 2
+     - The pair's common mode, two gate-source voltages high, leaves its diode side 16 to
+       80 mV at ss_cold and gives 0.42 LSB of drift.
+     - serious
+     - As 1.
+     - drift rows
+   * - 3
+     - A follower bias that follows each slice's worst pull leaves slices 1 and 2 at about
+       10 uA, so their untrimmed sigma stays near the old one.
+     - serious
+     - One bias of about 4.2 uA for every slice, with the catcher on node a.
+     - make untrimmed
+   * - 4
+     - The per-slice bias and the trim diode's branch put the core at 0.52 to 0.56 mW.
+     - moderate
+     - As 3; the wider replica then spent most of the saving (0.708 mW at tt).
+     - adc bench: power
+   * - 5
+     - A 2/16 um diode at 4 uA copied into 2/16 um sinks gives 4 uA a sink.
+     - moderate
+     - The diode is four 2/16 um units, so each sink carries 1.00 uA at tt.
+     - trim bench: dac steps of 0.063 LSB
+   * - 6
+     - The splitter device at 0.7/2.86 um needs 1.27 V of gate voltage at 11.5 uA at
+       ss_cold.
+     - moderate
+     - The splitter device and the mirror legs keep 1/2 um.
+     - not changed
+   * - 7
+     - The same gate area at 0.7/2.86 um has two thirds of the transconductance, which slows
+       the gate line by about 1.5.
+     - moderate
+     - As 6.
+     - not changed
+   * - 8
+     - The 1/6 um PMOS bias devices stop ngspice at ss with a negative Pclm (model bin 26).
+     - serious
+     - 1.05/6 um, with the copies at 9.45/6 um.
+     - every bench at ss_cold
+   * - 9
+     - x at an 8.5 uA pull is 0.492 V at ff_hot, and with mismatch its lowest was 0.40 V of
+       40 samples (sigma 54 mV, from the minimum-size follower replica).
+     - serious
+     - The follower is three times wider at about a quarter of its replica's current
+       density: 0.506 V nominal at ff_hot with an 8.5 uA pull. The spread from the replica is
+       not reduced (signoff/pending).
+     - delay bench: x_window (nominal devices)
+   * - 10
+     - Wide diodes of 2/1 um lift vb to 1.49 V at ss_cold and leave its PMOS copy in triode.
+     - moderate
+     - The wide diodes stay 4/0.5 um; vb is 1.46 V at ss_cold.
+     - stability and delay benches at ss_cold
+   * - 11
+     - The longer first inverter and the 74 kOhm load give about 32.5 ns of tap decision
+       before routing, about 35.7 ns with 10 fF on a and b.
+     - moderate
+     - The first inverter and replica are of minimum length. The tap decision is 32.4 ns at
+       ss_cold (it was 39.1 ns with the longer inverter).
+     - delay bench: tap_decision, resolution
+   * - 12
+     - The catcher's leakage has a log-normal tail: 0.2 to 0.4 uA at the one-in-1,000 level,
+       and 0.13 LSB of change across the fast corners there.
+     - moderate
+     - Not fixed. A longer catcher cuts the tail (0.7 nA at worst of 30 samples with 0.3 um)
+       but lets x fall to 0.45 V at ff_hot with an 8.5 uA pull (signoff/pending).
+     - make untrimmed at ff_hot; drift rows with samples

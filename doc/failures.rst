@@ -275,3 +275,50 @@ rounding tips has an overdrive below what the simulation resolves, far below the
 comparator's input noise (22.5 nA rms at ff_hot), so the held current is not shown to be its
 cause. A row of zero differing codes needs a search whose last decision cannot sit on the
 tap; that is a change of the calibration schedule, still to be reviewed.
+
+Longer first inverter slowed the tap decision
+---------------------------------------------
+
+To shrink the offset that the first inverter's trip point adds against its replica, both
+were first made 1.5 times longer and wider (0.225 um) with a 74 kOhm load on b, at the new
+4.2 uA follower bias. The threshold sigma of the comparator alone fell from 0.53 to 0.16 uA
+at tt, but its 0.1 LSB decision after 0.5 LSB of the other sign went from 9.9 to 14.5 ns at
+ss_cold, and in the core the tap decision took 39.1 ns against 35 (delay bench at ss_cold,
+extracted slice, schematic splitter). The same area at minimum length and 2.25 times the
+width decides in 11.0 ns alone and gives 32.4 ns of tap decision, at a sigma of 0.17 uA.
+The wider replica draws more static current, which is why the power is 0.708 mW at tt and
+not below 0.5 mW.
+
+Decision pair too slow and short of headroom
+--------------------------------------------
+
+A small NMOS pair comparing b with a replica line was tried on the comparator alone in place
+of the first inverter. It removed the trip-point offset (0.26 uA of sigma left at a 12.5 uA
+bias, 0.10 uA at 4 uA), but with vm two gate-source voltages high the pair's diode side had
+25 mV of drain-source voltage at ss_cold, a long replica inverter put vm below the
+cascodes' sources, and a tail that copies the slice's bias slews its output too slowly for
+15 ns at 0.5 LSB. It was not built.
+
+Single wide trim diode gave the sinks 12 % less current
+-------------------------------------------------------
+
+The new 2/16 um trim sinks were first mirrored from one 8/16 um diode at 4 uA. Each sink
+carried 0.875 uA, so the DAC step fell to 0.055 LSB and every mid-code threshold sat about
+0.1 LSB low (trim bench at tt). The kit's current per micron changes with width even in
+strong inversion, so the diode is now four separate 2/16 um units, and each sink carries
+1.00 uA.
+
+Narrow long PMOS bias devices failed the model check at ss
+----------------------------------------------------------
+
+The comparator's bias diode and replica copies were first drawn 1/6 um. A review's
+simulation at ss stopped with the kit model's check "Pclm is not positive" (BSIM4 bin 26)
+at every temperature. They are now 1.05/6 um, with the bias copies at 9.45/6 um.
+
+Comparator channel with facing stubs too close
+----------------------------------------------
+
+After the comparator's redesign the layout script's first untangled shift of the upper row
+left a metal 1 stub of one net 124 nm from another net's stub in the shared channel, and
+both DRC decks flagged it. The script now checks metal 1 spacing on the drawn slice and
+takes the next untangled shift where it fails.

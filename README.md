@@ -149,9 +149,9 @@ runs the whole sign-off with its corners and mismatch samples, as CI does (.ci/r
 | Block | File | Contents |
 |---|---|---|
 | splitter | ip/splitter.spice | NMOS steering pair, dummy diode, FVF input stage whose gate line feeds the slices, bypass on the follower's gate |
-| reference | ip/reference.spice | IREF diode under a low-voltage cascode, cascode gate, trim bias sinks, pedestal, 3-bit tap with half step |
-| bias | ip/bias.spice | IB diode, one 2 uA comparator bias for each slice, splitter follower gate and dummy bias |
-| fvf_comparator | ip/fvf_comparator.spice | FVF input at 11.5 to 13.5 uA with series R-C compensation, current-comparing gain stage whose copies are cascoded from their own replica line vc and loaded by a resistor to a replica inverter, inverter chain |
+| reference | ip/reference.spice | IREF diode under a low-voltage cascode, cascode gate, trim bias sinks of 2/16 um on their own diode, pedestal, 3-bit tap with half step |
+| bias | ip/bias.spice | IB diode, one 0.7 uA comparator bias for each slice, splitter follower gate and dummy bias |
+| fvf_comparator | ip/fvf_comparator.spice | FVF input at about 4.2 uA with series R-C compensation and a catcher on node a that feeds the follower when the pull on x exceeds its bias, current-comparing gain stage whose copies are cascoded from their own replica line vc and loaded by a resistor to a replica inverter, inverter chain |
 | trim_dac | ip/trim_dac.spice | 31 separate 62.5 nA units in binary groups, PMOS steering, always-on half step |
 | slice | ip/slice.spice | mirror leg, base and strapped unit groups, trim diode, DAC, comparator |
 | tacmir_core | ip/tacmir_core.spice | the analog top, with the estimated wire loads between slices that ip/wire_estimates.py writes |
@@ -308,7 +308,7 @@ cost about 20 CPU minutes.
 ## Runs outside CI
 
 These make targets run longer sweeps through `signoff sim` and write their results,
-failures included. All but `make model-linearity` and `make untrimmed` use nominal devices.
+failures included. All but `make model-linearity`, `make model-linearity-corners` and `make untrimmed` use nominal devices.
 Each run takes one thread, and `JOBS` (3 unless given) sets how many go at once.
 
 | Target | What it runs | Output |
@@ -319,6 +319,7 @@ Each run takes one thread, and `JOBS` (3 unless given) sets how many go at once.
 | `make overdrive` | comparator delay against overdrive (0.05 to 1 LSB) for comparators 1, 4 and 7 at tt, ss_cold and ff_hot | doc/overdrive.rst, doc/overdrive.csv |
 | `make datasheet-plots`, `make datasheet-table` | the datasheet's curves and results table from a sign-off run, named by DATASHEET_LABEL (needs matplotlib) | doc/img/*.png, doc/datasheet.md |
 | `make model-linearity` | the model bench at tt over 100 mismatch samples, then on each sample's model a ramp at 1/64 LSB a clock for DNL and INL and a coherent sine of 4096 samples | doc/model_linearity.rst |
+| `make model-linearity-corners` | the same records at ss_cold and ff_hot over 50 mismatch samples each (MODEL_CORNER_SAMPLES) | doc/model_linearity_ss_cold.rst, doc/model_linearity_ff_hot.rst |
 | `make untrimmed` | each comparator's threshold at mid trim code over 100 mismatch samples (UNTRIMMED_SAMPLES) at tt, ss_cold and ff_hot, about 20 CPU seconds a sample at tt | doc/untrimmed.rst |
 
 The crossings are ss_hot (ss, 1.62 V, 85 C), ff_hot_low (ff, 1.62 V, 85 C), ff_cold_high
