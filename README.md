@@ -31,20 +31,20 @@ met are listed with their reasons in signoff/pending, which CI prints. The datas
 
 | Row | Limit | Figure | From | Where |
 |---|---|---|---|---|
-| DNL after calibration (dnl) | within 0.5 LSB | 0.143 LSB | extracted | ss_cold sample 2, worst of tt, ss_cold, ff_hot with 2 mismatch samples each |
+| DNL after calibration (dnl) | within 0.5 LSB | 0.149 LSB | extracted | ff_hot sample 1, worst of tt, ss_cold, ff_hot with 2 mismatch samples each |
 | Missing codes (missing_codes) | 0 | 0 | extracted | every corner and sample |
 | Conversion, typical (convert_tt) | 0 code errors | 0 | extracted | tt |
 | Conversion, every corner (convert) | 0 code errors | 0 | extracted | every corner and sample |
-| Threshold error after trim (threshold_error) | at most 0.25 LSB | 0.120 LSB | extracted | tt, worst of 10 mismatch samples |
-| Threshold error before trim (stretch) | printed | 1.229 LSB | extracted | tt sample 10, worst of 10 mismatch samples |
+| Threshold error after trim (threshold_error) | at most 0.25 LSB | 0.144 LSB | extracted | tt sample 8, worst of 10 mismatch samples |
+| Threshold error before trim (stretch) | printed | 0.500 LSB | extracted | tt sample 7, worst of 10 mismatch samples |
 | Calibration time (cal_cycles) | at most 48 cycles | 46 | extracted | every corner and sample |
-| Comparator delay at 0.5 LSB (delay) | at most 15 ns, extracted slice | 8.60 ns | extracted | ss_cold, worst corner |
-| Analog power (power) | at most 1.3 mW | 0.889 mW | extracted | tt |
-| Whole-ADC power, analog and logic (goal adc_power_mw) | at most 1.3 mW | 1.028 mW | extracted and routed | tt |
-| ENOB on the model (enob) | at least 2.5 bits | 2.989 bits | model | tt sample 3, worst of 10 mismatch samples |
-| Model against transistors (model_agreement) | within 0.1 LSB | 0.069 LSB | model against extracted | tt sample 1, worst of 10 mismatch samples |
-| Loop phase margin (stability) | at least 45 degrees | 49.5 degrees | extracted | tt, worst of the splitter at 100 and 300 fF and every comparator's follower |
-| Input-referred noise from .noise (stretch) | at most 30 nA rms | 22.5 nA rms, an estimate | extracted | ff_hot |
+| Comparator delay at 0.5 LSB (delay) | at most 15 ns, extracted slice | 11.34 ns | extracted | ss_cold, worst corner |
+| Analog power (power) | at most 1.3 mW | 0.708 mW | extracted | tt |
+| Whole-ADC power, analog and logic (goal adc_power_mw) | at most 1.3 mW | 0.847 mW | extracted and routed | tt |
+| ENOB on the model (enob) | at least 2.5 bits | 2.982 bits | model | tt sample 1, worst of 10 mismatch samples |
+| Model against transistors (model_agreement) | within 0.1 LSB | 0.074 LSB | model against extracted | tt sample 9, worst of 10 mismatch samples |
+| Loop phase margin (stability) | at least 45 degrees | 49.4 degrees | extracted | tt, worst of the splitter at 100 and 300 fF and every comparator's follower |
+| Input-referred noise from .noise (stretch) | at most 30 nA rms | 18.9 nA rms, an estimate | extracted | tt |
 | Logic testbench (logic_bench) | 0 failures | 0 | RTL | one run |
 | Reset test in Icarus (logic_reset) | 0 unknown output bits | 0 | RTL | one run |
 | Slack at the slow Liberty (slack_slow) | at least 0 ns | 0.162 ns | routed | ss_100C_1v60, 5% derate |
@@ -56,59 +56,74 @@ The project's own rows, from its design review, are held in the same run.
 
 | Row | Limit | Figure | From | Where |
 |---|---|---|---|---|
-| Ramp thresholds from k LSB (ramp_thresholds) | at most 0.375 LSB | 0.243 LSB | extracted | ss_cold sample 2 |
+| Ramp thresholds from k LSB (ramp_thresholds) | at most 0.375 LSB | 0.247 LSB | extracted | ss_cold sample 2 |
 | First code at CAL_DONE (first_code) | 0 | 0 | extracted | every corner and sample |
-| Trim codes with 4.5 uA held through calibration (busy_calibration) | 0 differing | 1, not met | extracted | ss_cold sample 2 |
+| Trim codes with 4.5 uA held through calibration (busy_calibration) | 0 differing | 2, not met | extracted | ss_cold sample 1; 1 in four other runs |
 | Independent samples, 100 fF (sample_errors) | 0 wrong of 71 | 0 | extracted | every corner and sample |
 | First code after a busy calibration (busy_first_code) | 4 | 4 | extracted | every corner and sample |
-| Independent samples, 300 fF (wide_column_samples) | 0 wrong of 71 | 1, not met | extracted | ss_cold and ff_hot |
-| Smallest trim DAC step (dac_monotonic) | at least 0 | 0.037 LSB | extracted | tt sample 1, 10 mismatch samples |
-| Threshold error after supply and temperature drift (drift_threshold) | at most 0.25 LSB | 0.126 LSB | extracted | ff_hot |
-| DNL after drift (drift_dnl) | within 0.5 LSB | 0.056 LSB | extracted | ff_hot |
-| Tap edge to 0.1 LSB decision (tap_decision) | at most 35 ns | 28.8 ns | extracted | ss_cold |
-| 0.1 LSB resolution (resolution) | at most 30 ns | 16.2 ns | extracted | ss_cold |
-| Full-scale step to the final code (full_scale_step) | at most 35 ns | 21.8 ns | extracted | ss_cold |
-| Range-end step to 0.25 LSB past each threshold, 100 fF (range_step) | at most 38 ns | 32.2 ns | extracted | ss_cold |
-| The same through 300 fF (stretch) | printed | 56.9 ns | extracted | ff_hot, worst of three corners |
-| The same to 0.1 LSB past each threshold (stretch) | printed | 31.5 ns | extracted | ss_cold, worst of three corners |
-| Lowest comparator input voltage (x_window) | at least 0.45 V | 0.534 V | extracted | ff_hot |
+| Independent samples, 300 fF (wide_column_samples) | 0 wrong of 71 | 3, not met | extracted | ss_cold and ff_hot |
+| Worst untrimmed error of the ten samples (untrimmed_error) | at most 0.75 LSB | 0.500 LSB | extracted | tt sample 7 |
+| Smallest trim DAC step (dac_monotonic) | at least 0 | 0.029 LSB | extracted | tt sample 1, 10 mismatch samples |
+| Threshold error after supply and temperature drift (drift_threshold) | at most 0.25 LSB | 0.031 LSB | extracted | tt, nominal devices at three corners |
+| DNL after drift (drift_dnl) | within 0.5 LSB | 0.054 LSB | extracted | ss_cold, nominal devices at three corners |
+| The same drift with mismatch (drift_threshold_samples) | at most 0.25 LSB | 0.132 LSB | extracted | ff_hot sample 2 |
+| DNL after drift with mismatch (drift_dnl_samples) | within 0.5 LSB | 0.116 LSB | extracted | ff_hot sample 2 |
+| Tap edge to 0.1 LSB decision (tap_decision) | at most 35 ns | 32.4 ns | extracted | ss_cold |
+| 0.1 LSB resolution (resolution) | at most 30 ns | 19.5 ns | extracted | ss_cold |
+| Full-scale step to the final code (full_scale_step) | at most 35 ns | 25.0 ns | extracted | ss_cold |
+| Range-end step to 0.25 LSB past each threshold, 100 fF (range_step) | at most 38 ns | 34.1 ns | extracted | ff_hot |
+| The same through 300 fF (stretch) | printed | 43.5 ns | extracted | ss_cold, worst of three corners |
+| The same to 0.1 LSB past each threshold (stretch) | printed | 34.6 ns | extracted | ss_cold, worst of three corners |
+| Lowest comparator input voltage (x_window) | at least 0.45 V | 0.464 V | extracted | ff_hot |
 
-The delay, drift, stability, noise, delay-bench rows and the 300 fF samples are run with
-nominal devices at each corner, because their mismatch samples would not fit the CI
-budget. The mismatch of the independent samples is covered by sample_errors, which runs
-with the mismatch samples of the adc rows.
+The delay, stability, noise and delay-bench rows, drift_threshold, drift_dnl and the 300 fF
+samples are run with nominal devices at each corner, because their mismatch samples would
+not fit the CI budget. The mismatch of the independent samples is covered by sample_errors,
+which runs with the mismatch samples of the adc rows, and each comparator's own drift by the
+two drift rows with samples at ff_hot.
 
-The gain stage's copies are now cascoded from their own replica line, which brought the
-threshold drift over supply and temperature from 0.383 to 0.126 LSB at ff_hot and cost
-about 20 uW and 1.2 ns of comparator delay at ss_cold (doc/design_review.rst, review of the
-cascode gate line). The tap decision now counts the routed logic's own clock-to-tap delay
-at the slow Liberty and the trim flop's setup, 3.3 ns in place of 1.5 ns. The untrimmed
-spread reaches 1.23 LSB in one of the ten samples, so the trim range has little margin in
-that sample; in 7 of the 100 samples of `make model-linearity` it passes the trim range, and
-the threshold error after trim reaches 0.674 LSB (Model, and signoff/pending).
+The comparator's follower and gain-stage copies now run at about 4.2 uA in place of 12.5 uA,
+because every copy's mismatch acts on that current, and a catcher on node a feeds the pull
+above that bias at the top of the range, so the follower no longer collapses. The first
+inverter and its replica are 2.25 times wider, the feedback device and its copies match
+better at the same gate area, and the trim sinks run in strong inversion on their own diode.
+Over 100 mismatch samples at each corner (`make untrimmed`, doc/untrimmed.rst) the untrimmed
+sigma is 0.18 to 0.26 LSB, and |mean| + 3.7 sigma stays within 0.9 LSB for comparators 1 to 6
+at tt, ss_cold and ff_hot but reaches 0.98 to 0.99 LSB for comparator 7, whose 1/2 um mirror
+leg at 10 uA is the largest term; before, the worst of the ten sign-off samples alone was
+1.23 LSB. The model's long records (`make model-linearity`, 100 samples at tt, and `make
+model-linearity-corners`, 50 at ss_cold) have no converter past 0.25 LSB of threshold error
+after trim or 0.5 LSB of DNL, where 7 of 100 were at tt before; ff_hot was not run. The
+analog power fell from 0.889 to 0.708 mW at tt, short of the 0.5 mW that was aimed for,
+because the wider replica draws more static current (signoff/pending, analog_power_aim).
 
-Run of record: .ci/run in a clean clone of commit 1fad9a1 on 2026-12-24, which ran
-`signoff run` on signoff/tacmir.toml and signoff/slice.toml to the verdict SIGNOFF OPEN for
-both, with every failing item in signoff/pending, and exited 0. Every figure in the tables
-is the same to its printed digits as in the run before (06aa9f0), which used the Sparse
-solver and gmin stepping for every operating point. The smallest margin of the independent
-samples, the time by which the last code settled before its sampling edge with 1 ns of
-setup counted, is 1.709 ns at ss_cold sample 1 (1.660 ns in a run of the same circuit
-with the adc deck at reltol 1e-4); every other sample of every corner has at least 3.7 ns.
+The time margins are smaller than before. The smallest margin of the independent samples,
+the time by which the last code settled before its sampling edge with 1 ns of setup counted,
+is 0.094 ns at ff_hot sample 1 and 0.445 ns at ss_cold sample 1 (every other run has at
+least 2.1 ns), against 1.709 ns before; the range-end step's worst is now 34.1 ns at ff_hot
+against 38, and x comes within 14 mV of its 0.45 V floor at ff_hot.
+
+Run of record: .ci/run in a clean clone of commit bbd1bac on 2026-12-25, with an empty HOME
+and CI=true, which ran `signoff run` on signoff/tacmir.toml and signoff/slice.toml to the
+verdict SIGNOFF OPEN for both, with every failing item in signoff/pending, and exited 0. It
+ran while the model's long records of the same circuit shared the machine, so its times are
+not those of a quiet machine (see Benches).
 
 ## Slice layout
 
 ![Slice layout](doc/img/slice_layout.png)
 
 layout/slice.py draws the slice with klayout.db from the sizes in the netlists, 331.1 by
-102.3 um (33,867 um2), and `make layout` writes build/gds/slice.gds. The units, the trim
+98.0 um (32,451 um2), and `make layout` writes build/gds/slice.gds. The units, the trim
 diode and the DAC are interdigitated in rows with dummies at both ends, under guard rings,
 and the gate lines and supplies cross the slice as met4 stripes at a fixed pitch, so seven
 slices abut in a column. Every port and the probed inner nets (x, xcmp_a, xcmp_b) are
 labelled. signoff/slice.toml signs off the slice alone: no DRC violation, an LVS match of
-113 devices and 16 ports, 1,151 fF of extracted wiring, and the comparator delay at 0.5 LSB
-of 5.26 ns at tt, 8.06 ns at ss_cold and 4.76 ns at ff_hot against 15 ns, with its gate
-and bias lines made by the other blocks' schematics as the core would drive them.
+114 devices and 16 ports, 1,176 fF of extracted wiring, the comparator delay at 0.5 LSB of
+8.76 ns at tt, 10.97 ns at ss_cold and 8.07 ns at ff_hot against 15 ns, and the 0.1 LSB
+decision after 0.5 LSB of the other sign (resolution_extracted) of 14.69, 18.34 and 13.96 ns
+against 30 ns, with its gate and bias lines made by the other blocks' schematics as the core
+would drive them (run of record).
 
 ## Getting started
 
@@ -258,35 +273,33 @@ transistors' trimmed thresholds, in the LSB of the IREF pin current over 8. A bi
 whose threshold lies outside its window is repeated over 1.6 LSB about k LSB.
 
 A sample costs about 92 operating points, one short transient and two model runs. In the
-run below, six at a time on the shared machine, a sample's bench took 50 to 114 s of CPU,
-67 s on average; the run before the KLU solver and plain Newton took 110 s on average.
+run below, five at a time on a machine shared with the sign-off's own check run, a sample's
+bench took 71 to 136 s of CPU, 99 s on average.
 
-The figures below come from `make model-linearity` of commit 3f02dc3, outside a run of
-record: its samples 1 to 10 are the sign-off's ten samples at tt. ENOB is from the model.
-The agreement compares the model with the transistors, the slice extracted and splitter,
-reference and bias schematic.
+The figures below come from `make model-linearity` of commit bbd1bac (the circuit of
+e844765), outside a run of record: its samples 1 to 10 are the sign-off's ten samples at
+tt. ENOB is from the model. The agreement compares the model with the transistors, the slice
+extracted and splitter, reference and bias schematic.
 
 | Figure | Samples 1 to 10 | Samples 1 to 100 |
 |---|---|---|
-| enob_bits | 2.989 to 3.040 bits | 2.766 to 3.053 bits |
-| threshold_mismatch_lsb | 0.021 to 0.069 LSB | 0.009 to 0.085 LSB |
-| tau_ns, from comparator 4 | 13.3 to 13.5 ns | 13.2 to 13.8 ns |
+| enob_bits | 2.982 to 3.041 bits | 2.975 to 3.050 bits |
+| threshold_mismatch_lsb | 0.021 to 0.074 LSB | 0.010 to 0.090 LSB |
+| tau_ns, from comparator 4 | 17.9 to 18.5 ns | 17.8 to 19.3 ns |
 
 Where the model's calibration stops one code away from the transistors' static search, the
-difference is about one DAC step: in samples 1, 7, 9 and 10 of the first ten, on one or two
-comparators, 0.052 to 0.069 LSB. This happens when a tap level lies within about 0.02 LSB of
-a threshold at the next code, which is the resolution of the two bisections together.
-Elsewhere the difference is that resolution alone, about 0.021 LSB. The worst of the 100
-samples, 0.085 LSB (sample 99, comparators 2 and 6), is such a case, so the row's margin is
-not large.
+difference is about one DAC step (0.063 LSB); elsewhere it is the resolution of the two
+bisections together, about 0.021 LSB. The worst of the 100 samples, 0.090 LSB, is within
+0.01 LSB of the row's limit, so the row's margin is small. The slower comparator shows in
+tau, which was 13.2 to 13.8 ns before.
 
-The long records of the same run are in doc/model_linearity.rst. In 7 of the 100 samples the
-model's threshold error after trim passes 0.25 LSB (worst 0.674 LSB, sample 80), and in one
-its DNL passes 0.5 LSB (0.643 LSB, sample 46). In each of the seven one comparator's search
-ends at code 0 or 31, on the transistors as on the model, and the two agree within 0.053 LSB
-there: the untrimmed offset lies beyond the trim DAC's span of 1 LSB either way, so the trim
-range, not the model, sets these figures. They stand in signoff/pending. The bench's own
-threshold_error_lsb is that of the model's thresholds.
+The long records of the same run are in doc/model_linearity.rst, and those of 50 samples at
+ss_cold (`make model-linearity-corners`) in doc/model_linearity_ss_cold.rst. No sample passes
+0.25 LSB of threshold error after trim or 0.5 LSB of DNL: the worst are 0.147 and 0.136 LSB
+at tt and 0.168 and 0.120 LSB at ss_cold, where 7 of the 100 samples at tt passed 0.25 LSB
+before, each because one comparator's untrimmed offset lay beyond the trim span. The 50
+samples at ff_hot were not run (signoff/pending). The bench's own threshold_error_lsb is that
+of the model's thresholds.
 
 ## Planted faults
 
@@ -300,10 +313,10 @@ cost about 20 CPU minutes.
 
 | Fault | Slip | Result in the run of record |
 |---|---|---|
-| first_inverter_length | the first inverter's PMOS drawn 1.5 um long in place of 0.15 um, so it no longer equals the replica and loads node b | caught: 38.5 ns at ss_cold against 15 ns |
-| inverters_far_edge | the inverter chain drawn at the slice's far edge, so node b runs across the slice | not caught: 10.3 ns at ss_cold; listed in signoff/pending |
+| first_inverter_length | the first inverter's PMOS drawn 1.5 um long in place of 0.15 um, so it no longer equals the replica and loads node b | caught: 29.2 ns at ss_cold against 15 ns |
+| inverters_far_edge | the inverter chain drawn at the slice's far edge, so node b runs across the slice | not caught: 13.4 ns at ss_cold; listed in signoff/pending with the other slips tried |
 | bit0_capture_early | trim bit 0 captured on the edge after its trial value is set, one clock early | caught: 39 failed checks against 0 (logic bench) |
-| tap_unit_on_group_two | one unit of the tap's group of four wired to the group of two, so tap codes 2 to 5 give 3, 4, 3 and 4 units | caught: ENOB 1.654 and 1.801 bits on samples 1 and 2 at tt against 2.5 (model); `signoff sim` exited with 1 |
+| tap_unit_on_group_two | one unit of the tap's group of four wired to the group of two, so tap codes 2 to 5 give 3, 4, 3 and 4 units | caught: ENOB 1.691 and 1.810 bits on samples 1 and 2 at tt against 2.5 (model); `signoff sim` exited with 1 |
 
 ## Runs outside CI
 
