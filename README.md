@@ -171,41 +171,45 @@ runs the whole sign-off with its corners and mismatch samples, as CI does (.ci/r
 | slice | ip/slice.spice | mirror leg, base and strapped unit groups, trim diode, DAC, comparator |
 | tacmir_core | ip/tacmir_core.spice | the analog top, with the estimated wire loads between slices that ip/wire_estimates.py writes |
 | slice layout | layout/slice.py, layout/slice_netlist.py | the slice drawn with klayout.db; layout/slice_picture.py makes doc/img/slice_layout.png (`make layout-picture`) |
-| logic | rtl/*.sv | tacmir_logic and its blocks; tacmir_cosim wraps them for d_cosim |
+| logic | rtl/*.sv | 0.0 (1 run, under 2 s) |
 | logic testbench | tb/*.sv, tacmir/logic.py | self-checking testbench with a behavioural comparator array, and the reset test, both in Icarus (`make logic`) |
 | routed logic | flow/run.sh, flow/config.mk, flow/tacmir_logic.sdc, flow/figures.tcl | the stock OpenROAD flow on sky130hd, then slack at the slow and fast Liberty and power at typical from the routed database (`make flow`, outputs in build/flow) |
-| model | model/tacmir_core_model.va | Verilog-A model of tacmir_core with the core's pins, for OpenVAF (see Model) |
+| model | model/tacmir_core_model.va | 13.1 (10 runs) |
 
 The calibration and its schedule, the error budget and the benches are described in
 doc/design_review.rst, and the failures met while designing in doc/failures.rst.
 
 ## Benches
 
-| Bench | What it does | CPU minutes in the run of record |
+| Bench | What it does | Minutes in the check run of 61139a4 |
 |---|---|---|
-| adc | Whole core with the logic through d_cosim: supply ramp, calibration, ramp from -0.5 to 8.5 LSB at 1/8 LSB a clock, 71 independent samples one a clock, then a second calibration with 4.5 uA on the column | 33.1 (7 runs) |
+| adc | Whole core with the logic through d_cosim: supply ramp, calibration, ramp from -0.5 to 8.5 LSB at 1/8 LSB a clock, 71 independent samples one a clock, then a second calibration with 4.5 uA on the column | 33.9 (7 runs) |
 | adc300 | The calibration and the same independent samples through a 300 fF column | 11.2 (2 runs) |
-| trim | Static calibration search with the tap, thresholds bisected at the chosen and at mid code, every DAC swept with its input held | 29.2 (10 runs) |
-| drift | Codes found at one end of supply and temperature, thresholds measured at the other, both ways | 6.2 (3 runs) |
-| delay | Toggles of 0.5 and 0.1 LSB about each trimmed threshold, range-end steps to 0.25 and 0.1 LSB past each threshold through 100 and 300 fF, tap steps at 0.1 LSB overdrive with the column on the dummy diode, full-scale step | 24.9 (3 runs) |
-| stability | Middlebrook loop gain of the splitter at 100 and 300 fF and of each comparator's follower, at threshold and both range ends, the follower loop broken at its labelled net in the extracted slice | 3.6 (3 runs) |
-| noise | .noise of comparator 4 at its threshold, referred to IIN and integrated from 1 kHz to 10 GHz | 0.6 (3 runs) |
-| model | Block simulations of the core give the Verilog-A model its parameters and the transistors' trimmed thresholds; the model calibrates through the logic, converts a coherent sine and is swept for its own thresholds | 9.3 (10 runs) |
-| slice_delay | The slice configuration's deck: seven extracted slices on the gate line, comparator 4 toggled 0.5 LSB about its own threshold | 1.4 (3 runs) |
+| trim | Static calibration search with the tap, thresholds bisected at the chosen and at mid code, every DAC swept with its input held | 35.6 (10 runs) |
+| drift | Codes found at one end of supply and temperature, thresholds measured at the other, both ways, with nominal devices at three corners and with mismatch samples 1 and 2 at ff_hot | 11.0 (5 runs) |
+| delay | Toggles of 0.5 and 0.1 LSB about each trimmed threshold, range-end steps to 0.25 and 0.1 LSB past each threshold through 100 and 300 fF, tap steps at 0.1 LSB overdrive with the column on the dummy diode, full-scale step | 27.5 (3 runs) |
+| stability | Middlebrook loop gain of the splitter at 100 and 300 fF and of each comparator's follower, at threshold and both range ends, the follower loop broken at its labelled net in the extracted slice | 4.2 (3 runs) |
+| noise | .noise of comparator 4 at its threshold, referred to IIN and integrated from 1 kHz to 10 GHz | 0.8 (3 runs) |
+| model | Block simulations of the core give the Verilog-A model its parameters and the transistors' trimmed thresholds; the model calibrates through the logic, converts a coherent sine and is swept for its own thresholds | 13.1 (10 runs) |
+| slice_delay | The slice configuration's deck: seven extracted slices on the gate line, comparator 4 toggled 0.5 LSB about its own threshold | 2.1 (3 runs) |
+| slice_resolution | The slice configuration's second deck: the same setup, comparator 4 held 0.5 LSB to one side of its threshold and stepped to 0.1 LSB past it, both ways | 2.2 (3 runs) |
 | logic | The self-checking logic testbench and the reset test in Icarus | 0.0 (1 run, under 2 s) |
-| flow | The stock OpenROAD flow on the logic, then slack, route violations and power from the routed database | 2.0 (1 run) |
-| planted faults | slice_delay at three corners on each faulted copy of the slice configuration, the logic bench on the faulted logic, and the model bench at tt on two mismatch samples of the faulted reference | 2.8 (7 runs) for the first two; the model fault's two runs are inside signoff's own fault command and are not counted by tacmir.runtimes |
+| flow | The stock OpenROAD flow on the logic, then slack, route violations and power from the routed database | 1.8 (1 run) |
+| planted faults | slice_delay at three corners on each faulted copy of the slice configuration, the logic bench on the faulted logic, and the model bench at tt on two mismatch samples of the faulted reference | 3.2 (7 runs) for the slice and logic faults; the model fault's two runs are inside signoff's own fault command and are not counted by tacmir.runtimes |
 
-The run of record took 129.2 CPU minutes (127.4 of user and 1.8 of system time, bash `time`
-round .ci/run) and 22.5 minutes on eight cores, within the budget of 190 CPU minutes and 30
-minutes; on a machine with two cores that is about 65 minutes of simulation, within CI's 120.
-A check run in a fresh clone of c73656e, which changes only documents and pictures since
-1fad9a1, took 153.2 CPU minutes (151.1 user, 2.1 system) and 26.2 minutes, with every bench
-longer by a like share (adc 41.5, delay 31.2, trim 31.5; 148.1 summed), which is this shared
-machine's variation; that is within 190 but over the 140 CPU minutes that an earlier plan
-set before the model, flow and logic benches. The run before (06aa9f0) took 262.5 CPU
-minutes and 45.3 minutes. Three changes made the
-difference (Design failures, sign-off run over its CPU budget): every bench uses the KLU
+A check run of the same circuit, .ci/run in a clean clone of 61139a4 (documents only since
+bbd1bac) with an empty HOME and CI=true on an otherwise idle eight-core machine, took 152.7
+CPU minutes (151.2 of user and 1.5 of system time, bash `time` round .ci/run) and 25.8
+minutes, within the budget of 190 CPU minutes and 30 minutes, and gave every figure of the
+run of record to its printed digits; on a machine with two cores that is about 76 minutes of
+simulation, within CI's 120. The minutes in the table are from that run. They are over the
+140 CPU minutes planned at this machine's quick pace: against the run of record of 1fad9a1 on the
+comparator before, the trim runs took a fifth longer and the model runs two fifths longer,
+the drift rows with mismatch add about 5 minutes and the slice's resolution deck about 2. The run of record itself took 200.2 CPU minutes and
+53.8 minutes, because the model's long records shared the machine with it. The run before
+the new comparator (1fad9a1) took 129.2 CPU minutes and 22.5 minutes, and one of its check
+runs 153.2. Three earlier changes keep the benches within the budget (Design failures,
+sign-off run over its CPU budget): every bench uses the KLU
 solver, which reorders the core's matrix in 3 ms where Sparse 1.3 took 0.25 s at every
 operating point; the fixture's operating points try plain Newton before gmin stepping,
 except in the delay bench, where plain Newton mostly failed; and the adc deck runs at
@@ -216,7 +220,7 @@ KLU. The adc decks keep the analog trtol of 7 (`set xtrtol=7`) under a 0.5 ns st
 ceiling, because ngspice otherwise sets trtol to 1 for the whole circuit when XSPICE
 devices are present, and the delay bench steps at 0.2 ns. The minutes in the table are the
 summed run times of each bench's single-threaded runs over both configurations and the
-planted faults, 124.4 in all, printed by `python3 -m tacmir.runtimes` at the end of .ci/run.
+planted faults, 146.6 in all, printed by `python3 -m tacmir.runtimes` at the end of .ci/run.
 They run from each run's command file, which signoff may write before the run gets a core,
 so they can exceed the CPU time. The same benches have taken from 0.5 to 1.8 times their
 quiet-machine time in earlier runs on this shared machine.
