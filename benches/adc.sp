@@ -1,13 +1,13 @@
 * Tacmir whole-circuit conversion bench
 
-* Timing: 40 ns clock from 120 ns. Reset is held for 1.4 us after the supply is up, while
-* the gate lines charge, and released mid-cycle at 1530 ns, so edge n of the first
-* calibration is at 1520 + 40 n ns and cal_done is due on edge 46 (3360 ns). The ramp
-* starts at -0.5 LSB one edge before that and climbs 1/8 LSB per clock to 8.5 LSB at
-* 6200 ns. From 6201 ns the column takes 71 independent levels, one every clock, each
-* 1 ns after a rising edge; the last is sampled on the edge at 9040 ns. Reset falls again
-* at 9130 ns with 4.5 uA held on the column and is released at 9250 ns for the second
-* calibration, due at 11080 ns. The held current is a code centre, so the code shown with
+* Timing: 40 ns clock from 120 ns. Reset is held for 2.0 us after the supply is up, while
+* each slice's trim diode charges its gate line from 1 uA, and released mid-cycle at 2130 ns,
+* so edge n of the first calibration is at 2120 + 40 n ns and cal_done is due on edge 46
+* (3960 ns). The ramp starts at -0.5 LSB one edge before that and climbs 1/8 LSB per clock to
+* 8.5 LSB at 6800 ns. From 6801 ns the column takes 71 independent levels, one every clock,
+* each 1 ns after a rising edge; the last is sampled on the edge at 9640 ns. Reset falls again
+* at 9730 ns with 4.5 uA held on the column and is released at 9850 ns for the second
+* calibration, due at 11680 ns. The held current is a code centre, so the code shown with
 * cal_done is 4 whatever the trimmed thresholds.
 
 * Levels above the leaf blocks
@@ -19,26 +19,26 @@ Vvdd vdd 0 pwl(0 0 100n {vdd})
 
 * Column input through the standard source; the sequence after the ramp is typed by
 * python3 -m tacmir.sequence adc
-Iin 0 iin_s pwl(0 0 3281n 0 3282n -0.5u 3320n -0.5u 6200n 8.5u
-+ 6201n 8.5u 6202n 0.5u 6241n 0.5u 6242n 8.5u 6281n 8.5u 6282n 1.5u 6321n 1.5u 6322n 8.5u
-+ 6361n 8.5u 6362n 6.5u 6401n 6.5u 6402n -0.5u 6441n -0.5u 6442n 7.5u 6481n 7.5u 6482n -0.5u
-+ 6521n -0.5u 6522n 6.5u 6561n 6.5u 6562n 0.5u 6601n 0.5u 6602n 7.5u 6641n 7.5u 6642n 0.5u
-+ 6681n 0.5u 6682n 6.5u 6721n 6.5u 6722n 1.5u 6761n 1.5u 6762n 7.5u 6801n 7.5u 6802n 1.5u
-+ 6841n 1.5u 6842n 6.5u 6881n 6.5u 6882n 2.5u 6921n 2.5u 6922n 7.5u 6961n 7.5u 6962n 2.5u
-+ 7001n 2.5u 7002n 6.5u 7041n 6.5u 7042n 3.5u 7081n 3.5u 7082n 7.5u 7121n 7.5u 7122n 3.5u
-+ 7161n 3.5u 7162n 6.5u 7201n 6.5u 7202n 8.5u 7241n 8.5u 7242n 7.5u 7281n 7.5u 7282n 4.5u
-+ 7321n 4.5u 7322n 0.5u 7361n 0.5u 7362n 5.5u 7401n 5.5u 7402n 0.5u 7441n 0.5u 7442n 4.5u
-+ 7481n 4.5u 7482n 7.5u 7521n 7.5u 7522n 5.5u 7561n 5.5u 7562n 1.5u 7601n 1.5u 7602n 5.5u
-+ 7641n 5.5u 7642n 2.5u 7681n 2.5u 7682n 5.5u 7721n 5.5u 7722n 7.5u 7761n 7.5u 7762n 6.5u
-+ 7801n 6.5u 7802n 4.5u 7841n 4.5u 7842n 1.5u 7881n 1.5u 7882n 4.5u 7921n 4.5u 7922n 6.5u
-+ 7961n 6.5u 7962n 5.5u 8001n 5.5u 8002n 3.5u 8041n 3.5u 8042n 0.5u 8081n 0.5u 8082n 3.5u
-+ 8121n 3.5u 8122n 5.5u 8161n 5.5u 8162n 4.5u 8201n 4.5u 8202n 2.5u 8241n 2.5u 8242n 4.5u
-+ 8281n 4.5u 8282n 3.5u 8321n 3.5u 8322n 1.5u 8361n 1.5u 8362n 3.5u 8401n 3.5u 8402n 2.5u
-+ 8441n 2.5u 8442n 0.5u 8481n 0.5u 8482n 2.5u 8521n 2.5u 8522n 1.5u 8561n 1.5u 8562n -0.5u
-+ 8601n -0.5u 8602n 1.5u 8641n 1.5u 8642n 0.5u 8681n 0.5u 8682n -0.5u 8721n -0.5u 8722n 0.5u
-+ 8761n 0.5u 8762n 1.5u 8801n 1.5u 8802n 2.5u 8841n 2.5u 8842n 3.5u 8881n 3.5u 8882n 4.5u
-+ 8921n 4.5u 8922n 5.5u 8961n 5.5u 8962n 6.5u 9001n 6.5u 9002n 7.5u
-+ 9130n 7.5u 9131n 4.5u 11160n 4.5u)
+Iin 0 iin_s pwl(0 0 3881n 0 3882n -0.5u 3920n -0.5u 6800n 8.5u
++ 6801n 8.5u 6802n 0.5u 6841n 0.5u 6842n 8.5u 6881n 8.5u 6882n 1.5u 6921n 1.5u 6922n 8.5u
++ 6961n 8.5u 6962n 6.5u 7001n 6.5u 7002n -0.5u 7041n -0.5u 7042n 7.5u 7081n 7.5u 7082n -0.5u
++ 7121n -0.5u 7122n 6.5u 7161n 6.5u 7162n 0.5u 7201n 0.5u 7202n 7.5u 7241n 7.5u 7242n 0.5u
++ 7281n 0.5u 7282n 6.5u 7321n 6.5u 7322n 1.5u 7361n 1.5u 7362n 7.5u 7401n 7.5u 7402n 1.5u
++ 7441n 1.5u 7442n 6.5u 7481n 6.5u 7482n 2.5u 7521n 2.5u 7522n 7.5u 7561n 7.5u 7562n 2.5u
++ 7601n 2.5u 7602n 6.5u 7641n 6.5u 7642n 3.5u 7681n 3.5u 7682n 7.5u 7721n 7.5u 7722n 3.5u
++ 7761n 3.5u 7762n 6.5u 7801n 6.5u 7802n 8.5u 7841n 8.5u 7842n 7.5u 7881n 7.5u 7882n 4.5u
++ 7921n 4.5u 7922n 0.5u 7961n 0.5u 7962n 5.5u 8001n 5.5u 8002n 0.5u 8041n 0.5u 8042n 4.5u
++ 8081n 4.5u 8082n 7.5u 8121n 7.5u 8122n 5.5u 8161n 5.5u 8162n 1.5u 8201n 1.5u 8202n 5.5u
++ 8241n 5.5u 8242n 2.5u 8281n 2.5u 8282n 5.5u 8321n 5.5u 8322n 7.5u 8361n 7.5u 8362n 6.5u
++ 8401n 6.5u 8402n 4.5u 8441n 4.5u 8442n 1.5u 8481n 1.5u 8482n 4.5u 8521n 4.5u 8522n 6.5u
++ 8561n 6.5u 8562n 5.5u 8601n 5.5u 8602n 3.5u 8641n 3.5u 8642n 0.5u 8681n 0.5u 8682n 3.5u
++ 8721n 3.5u 8722n 5.5u 8761n 5.5u 8762n 4.5u 8801n 4.5u 8802n 2.5u 8841n 2.5u 8842n 4.5u
++ 8881n 4.5u 8882n 3.5u 8921n 3.5u 8922n 1.5u 8961n 1.5u 8962n 3.5u 9001n 3.5u 9002n 2.5u
++ 9041n 2.5u 9042n 0.5u 9081n 0.5u 9082n 2.5u 9121n 2.5u 9122n 1.5u 9161n 1.5u 9162n -0.5u
++ 9201n -0.5u 9202n 1.5u 9241n 1.5u 9242n 0.5u 9281n 0.5u 9282n -0.5u 9321n -0.5u 9322n 0.5u
++ 9361n 0.5u 9362n 1.5u 9401n 1.5u 9402n 2.5u 9441n 2.5u 9442n 3.5u 9481n 3.5u 9482n 4.5u
++ 9521n 4.5u 9522n 5.5u 9561n 5.5u 9562n 6.5u 9601n 6.5u 9602n 7.5u
++ 9730n 7.5u 9731n 4.5u 11760n 4.5u)
 Rin iin_s 0 10meg
 Cin iin_s 0 100f
 Viin iin_s iin 0
@@ -57,7 +57,7 @@ Vib ib_s ib 0
 Vclk clk_s 0 pulse(0 {vdd} 120n 0.5n 0.5n 19.5n 40n)
 Rclk clk_s clk_pin 1k
 Cclk clk_pin 0 5f
-Vrst rst_s 0 pwl(0 0 1530n 0 1530.5n {vdd} 9130n {vdd} 9130.5n 0 9250n 0 9250.5n {vdd})
+Vrst rst_s 0 pwl(0 0 2130n 0 2130.5n {vdd} 9730n {vdd} 9730.5n 0 9850n 0 9850.5n {vdd})
 Rrst rst_s rst_pin 1k
 Crst rst_pin 0 5f
 
@@ -128,7 +128,7 @@ save v(clk_pin) i(viin) i(viref) i(vvdd) v(vdd)
 * and on the adc deck at ss and 0 C, mismatch sample 1, it changed no code or trim code and moved
 * no ramp threshold by more than 0.5 nA against trtol 1 with a 0.2 ns ceiling (README, benches)
 set xtrtol=7
-tran 0.1n 11160n 0 0.5n uic
+tran 0.1n 11760n 0 0.5n uic
 
 * Write the pin records and the digital nodes for the measurement script
 set wr_singlescale

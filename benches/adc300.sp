@@ -1,11 +1,11 @@
 * Tacmir whole-circuit bench with a 300 fF column
 
-* Timing: 40 ns clock from 120 ns. Reset is held for 1.4 us after the supply is up and
-* released mid-cycle at 1530 ns, so edge n of the calibration is at 1520 + 40 n ns and
-* cal_done is due on edge 46 (3360 ns). The column steps from idle to 8.5 LSB 1 ns after
-* edge 44, and from 3321 ns it takes the 71 independent levels of the whole-circuit bench,
+* Timing: 40 ns clock from 120 ns. Reset is held for 2.0 us after the supply is up and
+* released mid-cycle at 2130 ns, so edge n of the calibration is at 2120 + 40 n ns and
+* cal_done is due on edge 46 (3960 ns). The column steps from idle to 8.5 LSB 1 ns after
+* edge 44, and from 3921 ns it takes the 71 independent levels of the whole-circuit bench,
 * one every clock, each 1 ns after a rising edge; the last is sampled on the edge at
-* 6160 ns and reaches B on the edge at 6200 ns.
+* 6760 ns and reaches B on the edge at 6800 ns.
 
 * Levels above the leaf blocks
 .include ip/slice.spice
@@ -16,26 +16,26 @@ Vvdd vdd 0 pwl(0 0 100n {vdd})
 
 * Column input through the standard source, with the largest column of the application;
 * the sequence is typed by python3 -m tacmir.sequence adc300
-Iin 0 iin_s pwl(0 0 3281n 0 3282n 8.5u
-+ 3321n 8.5u 3322n 0.5u 3361n 0.5u 3362n 8.5u 3401n 8.5u 3402n 1.5u 3441n 1.5u 3442n 8.5u
-+ 3481n 8.5u 3482n 6.5u 3521n 6.5u 3522n -0.5u 3561n -0.5u 3562n 7.5u 3601n 7.5u 3602n -0.5u
-+ 3641n -0.5u 3642n 6.5u 3681n 6.5u 3682n 0.5u 3721n 0.5u 3722n 7.5u 3761n 7.5u 3762n 0.5u
-+ 3801n 0.5u 3802n 6.5u 3841n 6.5u 3842n 1.5u 3881n 1.5u 3882n 7.5u 3921n 7.5u 3922n 1.5u
-+ 3961n 1.5u 3962n 6.5u 4001n 6.5u 4002n 2.5u 4041n 2.5u 4042n 7.5u 4081n 7.5u 4082n 2.5u
-+ 4121n 2.5u 4122n 6.5u 4161n 6.5u 4162n 3.5u 4201n 3.5u 4202n 7.5u 4241n 7.5u 4242n 3.5u
-+ 4281n 3.5u 4282n 6.5u 4321n 6.5u 4322n 8.5u 4361n 8.5u 4362n 7.5u 4401n 7.5u 4402n 4.5u
-+ 4441n 4.5u 4442n 0.5u 4481n 0.5u 4482n 5.5u 4521n 5.5u 4522n 0.5u 4561n 0.5u 4562n 4.5u
-+ 4601n 4.5u 4602n 7.5u 4641n 7.5u 4642n 5.5u 4681n 5.5u 4682n 1.5u 4721n 1.5u 4722n 5.5u
-+ 4761n 5.5u 4762n 2.5u 4801n 2.5u 4802n 5.5u 4841n 5.5u 4842n 7.5u 4881n 7.5u 4882n 6.5u
-+ 4921n 6.5u 4922n 4.5u 4961n 4.5u 4962n 1.5u 5001n 1.5u 5002n 4.5u 5041n 4.5u 5042n 6.5u
-+ 5081n 6.5u 5082n 5.5u 5121n 5.5u 5122n 3.5u 5161n 3.5u 5162n 0.5u 5201n 0.5u 5202n 3.5u
-+ 5241n 3.5u 5242n 5.5u 5281n 5.5u 5282n 4.5u 5321n 4.5u 5322n 2.5u 5361n 2.5u 5362n 4.5u
-+ 5401n 4.5u 5402n 3.5u 5441n 3.5u 5442n 1.5u 5481n 1.5u 5482n 3.5u 5521n 3.5u 5522n 2.5u
-+ 5561n 2.5u 5562n 0.5u 5601n 0.5u 5602n 2.5u 5641n 2.5u 5642n 1.5u 5681n 1.5u 5682n -0.5u
-+ 5721n -0.5u 5722n 1.5u 5761n 1.5u 5762n 0.5u 5801n 0.5u 5802n -0.5u 5841n -0.5u 5842n 0.5u
-+ 5881n 0.5u 5882n 1.5u 5921n 1.5u 5922n 2.5u 5961n 2.5u 5962n 3.5u 6001n 3.5u 6002n 4.5u
-+ 6041n 4.5u 6042n 5.5u 6081n 5.5u 6082n 6.5u 6121n 6.5u 6122n 7.5u
-+ 6240n 7.5u)
+Iin 0 iin_s pwl(0 0 3881n 0 3882n 8.5u
++ 3921n 8.5u 3922n 0.5u 3961n 0.5u 3962n 8.5u 4001n 8.5u 4002n 1.5u 4041n 1.5u 4042n 8.5u
++ 4081n 8.5u 4082n 6.5u 4121n 6.5u 4122n -0.5u 4161n -0.5u 4162n 7.5u 4201n 7.5u 4202n -0.5u
++ 4241n -0.5u 4242n 6.5u 4281n 6.5u 4282n 0.5u 4321n 0.5u 4322n 7.5u 4361n 7.5u 4362n 0.5u
++ 4401n 0.5u 4402n 6.5u 4441n 6.5u 4442n 1.5u 4481n 1.5u 4482n 7.5u 4521n 7.5u 4522n 1.5u
++ 4561n 1.5u 4562n 6.5u 4601n 6.5u 4602n 2.5u 4641n 2.5u 4642n 7.5u 4681n 7.5u 4682n 2.5u
++ 4721n 2.5u 4722n 6.5u 4761n 6.5u 4762n 3.5u 4801n 3.5u 4802n 7.5u 4841n 7.5u 4842n 3.5u
++ 4881n 3.5u 4882n 6.5u 4921n 6.5u 4922n 8.5u 4961n 8.5u 4962n 7.5u 5001n 7.5u 5002n 4.5u
++ 5041n 4.5u 5042n 0.5u 5081n 0.5u 5082n 5.5u 5121n 5.5u 5122n 0.5u 5161n 0.5u 5162n 4.5u
++ 5201n 4.5u 5202n 7.5u 5241n 7.5u 5242n 5.5u 5281n 5.5u 5282n 1.5u 5321n 1.5u 5322n 5.5u
++ 5361n 5.5u 5362n 2.5u 5401n 2.5u 5402n 5.5u 5441n 5.5u 5442n 7.5u 5481n 7.5u 5482n 6.5u
++ 5521n 6.5u 5522n 4.5u 5561n 4.5u 5562n 1.5u 5601n 1.5u 5602n 4.5u 5641n 4.5u 5642n 6.5u
++ 5681n 6.5u 5682n 5.5u 5721n 5.5u 5722n 3.5u 5761n 3.5u 5762n 0.5u 5801n 0.5u 5802n 3.5u
++ 5841n 3.5u 5842n 5.5u 5881n 5.5u 5882n 4.5u 5921n 4.5u 5922n 2.5u 5961n 2.5u 5962n 4.5u
++ 6001n 4.5u 6002n 3.5u 6041n 3.5u 6042n 1.5u 6081n 1.5u 6082n 3.5u 6121n 3.5u 6122n 2.5u
++ 6161n 2.5u 6162n 0.5u 6201n 0.5u 6202n 2.5u 6241n 2.5u 6242n 1.5u 6281n 1.5u 6282n -0.5u
++ 6321n -0.5u 6322n 1.5u 6361n 1.5u 6362n 0.5u 6401n 0.5u 6402n -0.5u 6441n -0.5u 6442n 0.5u
++ 6481n 0.5u 6482n 1.5u 6521n 1.5u 6522n 2.5u 6561n 2.5u 6562n 3.5u 6601n 3.5u 6602n 4.5u
++ 6641n 4.5u 6642n 5.5u 6681n 5.5u 6682n 6.5u 6721n 6.5u 6722n 7.5u
++ 6840n 7.5u)
 Rin iin_s 0 10meg
 Cin iin_s 0 300f
 Viin iin_s iin 0
@@ -54,7 +54,7 @@ Vib ib_s ib 0
 Vclk clk_s 0 pulse(0 {vdd} 120n 0.5n 0.5n 19.5n 40n)
 Rclk clk_s clk_pin 1k
 Cclk clk_pin 0 5f
-Vrst rst_s 0 pwl(0 0 1530n 0 1530.5n {vdd})
+Vrst rst_s 0 pwl(0 0 2130n 0 2130.5n {vdd})
 Rrst rst_s rst_pin 1k
 Crst rst_pin 0 5f
 
@@ -120,7 +120,7 @@ save v(clk_pin) i(viin) i(viref) i(vvdd) v(vdd)
 * and on the adc deck at ss and 0 C, mismatch sample 1, it changed no code or trim code and moved
 * no ramp threshold by more than 0.5 nA against trtol 1 with a 0.2 ns ceiling (README, benches)
 set xtrtol=7
-tran 0.1n 6240n 0 0.5n uic
+tran 0.1n 6840n 0 0.5n uic
 
 * Write the pin records and the digital nodes for the measurement script
 set wr_singlescale

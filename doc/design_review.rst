@@ -503,8 +503,12 @@ beyond the trim span less margin.
      - Trim sinks of 2/16 um take their gate line to 1.5 to 2 pF, beyond what 1 uA charges
        within the 1.4 us reset.
      - serious
-     - Their diode runs at 4 uA. The reset is unchanged.
-     - adc bench at ss_cold: supply ramp, calibration and cal_cycles
+     - Their diode runs at 4 uA. Each slice's own trim line, charged from 1 uA, was the
+       slower one and moved the first calibration's codes, so RST_N is now held for 2.0 us
+       after the supply is up (Design failures, first calibration before the trim lines
+       settled).
+     - adc bench at every corner and sample: busy_calibration compares the first and the
+       second calibration's codes
    * - 6
      - The replica inverter draws about 12 uA a slice at tt and 48 uA at ff_hot.
      - moderate

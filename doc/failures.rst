@@ -59,8 +59,9 @@ the bias lines had not settled when reset was released 230 ns after the supply. 
 gate line carries about 7 pF and charges from the 8 uA of IREF in about 0.6 us, the
 cascode gate waited for it, and a single trim gate line of about 3.5 pF fed from 1 uA
 needed several microseconds. Each slice now has its own trim diode fed with 1 uA, the
-cascode bias runs at 4 uA, and the benches hold RST_N low for 1.4 us after the supply is
-up. The datasheet gives this as the power-up time before reset release.
+cascode bias runs at 4 uA, and the benches held RST_N low for 1.4 us after the supply was
+up. The datasheet gives the hold as the power-up time before reset release, now 2.0 us
+(First calibration before the trim lines settled).
 
 Binary-weighted DAC from scaled widths was not monotonic
 -------------------------------------------------------
@@ -260,6 +261,23 @@ own start-up file (SPICE_USERINIT_DIR, with `set ngbehavior=hsa`), and without i
 kit's models read differently. With that start-up file the rerun of the same deck repeated
 the run of record to the last printed digit. A rerun of a signoff run folder has to set
 SPICE_USERINIT_DIR to the run's spice folder.
+
+First calibration before the trim lines settled
+------------------------------------------------
+
+On the comparator of e844765 the first calibration after power-up gave comparator 1 one to
+three codes more than the second, busy calibration of the same run, in 6 of the 7 adc runs
+(18 against 16 at tt nominal, 26 against 23 at ss_cold sample 2), and once comparator 2 one
+more. The codes of the second calibration are the right ones. Each slice's trim diode and
+its 31 DAC units put about 1.5 pF on the slice's trim gate line, which starts at VDD at
+power-up and is pulled down by the 1 uA of its sink, so it slews for about 1.4 us after
+IREF is up. A power-up transient of the core with nominal devices put that line 5.3 mV
+above its final level at 1500 ns at tt (8.5 mV at ss_cold), 1.6 mV at 1600 ns and 0.14 mV
+at 1800 ns, while the first search's decisions fall from 1560 ns on. One millivolt there
+is about 3 % of the trim units' current in weak inversion. The benches now hold RST_N low
+for 2.0 us after the supply is up (released at 2130 ns), when the line is within 0.01 mV at
+tt and ss_cold, and the datasheet's power-up time is 2.0 us. With that reset the adc bench
+at tt gave the same codes in both calibrations on the nominal run and on samples 1 and 2.
 
 Busy calibration one code apart at ss_cold sample 2
 ----------------------------------------------------

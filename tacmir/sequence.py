@@ -17,7 +17,7 @@ INTO_LOW_END = (7.5, 6.5, 1.5, 0.5)
 INTO_HIGH_END = (0.5, 1.5, 6.5)
 
 # Time of the first step in each deck, 1 ns after a rising clock edge
-DECKS = {"adc": 6201e-9, "adc300": 3321e-9}
+DECKS = {"adc": 6801e-9, "adc300": 3921e-9}
 
 
 class SequenceError(ValueError):

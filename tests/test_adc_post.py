@@ -147,7 +147,7 @@ def test_entry_point_needs_a_deck_whose_plan_fits(tmp_path):
     # The decks' own sequences start long after this short record ends
     environment = dict(os.environ, SIGNOFF_DIR=str(bench(tmp_path)))
     for arguments, message in (([], "name the deck"), (["nokit"], "name the deck"),
-                               (["adc300"], "no clock edges around the level step at 3.321000e-06 s")):
+                               (["adc300"], "no clock edges around the level step at 3.921000e-06 s")):
         result = subprocess.run([sys.executable, "-m", "tacmir.adc_post"] + arguments, cwd=ROOT,
                                 env=environment, capture_output=True, text=True)
         assert result.returncode == 1

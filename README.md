@@ -155,7 +155,7 @@ runs the whole sign-off with its corners and mismatch samples, as CI does (.ci/r
 | IREF | in | 8 uA drawn out of the pin; the pin is the unit gate line |
 | IB | in | 4 uA sourced into the pin, comparator and splitter bias |
 | CLK | in | 25 MHz |
-| RST_N | in | low for at least 1.4 us after VDD is up, then released to calibrate |
+| RST_N | in | low for at least 2.0 us after VDD is up, then released to calibrate |
 | B[2:0] | out | binary code; C sampled on edge n shows on B from edge n + 1, so capture it on edge n + 2 |
 | CAL_DONE | out | rises on the 46th rising CLK edge after RST_N rises, with the first conversion on B |
 

@@ -39,7 +39,7 @@ search on each comparator's trim code in turn.
 | IREF | 8 uA, drawn out of the pin; IREF sets the LSB (Iref/8) |
 | IB | 4 uA, sourced into the pin |
 | Clock | 40 ns period, edges of 0.5 ns |
-| Power-up | RST_N held low for at least 1.4 us after VDD is up, while the gate lines charge |
+| Power-up | RST_N held low for at least 2.0 us after VDD is up, while the gate lines charge |
 
 Thresholds and the LSB are referred to the currents at the pins: the current entering IIN,
 and the current leaving IREF divided by 8.
