@@ -340,3 +340,50 @@ After the comparator's redesign the layout script's first untangled shift of the
 left a metal 1 stub of one net 124 nm from another net's stub in the shared channel, and
 both DRC decks flagged it. The script now checks metal 1 spacing on the drawn slice and
 takes the next untangled shift where it fails.
+
+Mirror legs in stronger inversion slowed the gate line
+------------------------------------------------------
+
+To bring comparator 7's untrimmed bound inside 0.9 LSB, the mirror legs and the splitter
+device were drawn 0.8/2.5 um (the gate area of 1/2 um at two thirds of the W/L), with the
+gain stage's load at 100 um (about 99 kOhm) for a smaller trip-point term. On 40 samples of
+the untrimmed bench at tt comparator 7 reached 0.209 LSB sigma and a 0.807 LSB bound, against
+0.240 and 0.895 on the same samples before. The lower transconductance on the gate line and
+the slower load cost too much time at ss_cold (delay bench at ss_cold alone, on the slice
+redrawn and extracted): tap decision 38.1 ns against 35 (32.4 before), resolution 23.1 ns,
+range-end step 38.0 ns against 38 and two wrong range-end steps to 0.1 LSB. The pedestal's
+cascode kept only 0.15 V at the top of the range at ss_cold, and at ff_hot the leg of slice 7
+had 80 mV above its saturation voltage at threshold. It was not built.
+
+Larger splitter device broke the mirror ratio
+---------------------------------------------
+
+The covariance of the untrimmed errors over the 100 samples a corner of Untrimmed thresholds
+shows that their largest term is common to every comparator and grows with the leg current:
+1.78 % of k + 3 uA at tt (1.87 % at ss_cold, 1.59 % at ff_hot), about half of comparator 7's
+variance. It is the splitter device, whose mismatch every leg copies, with the IREF diode.
+The calibration nulls it, but it still has to fit in the trim span. A splitter device of four
+times the area moved the mirror ratio instead (untrimmed bench, nominal devices): a 2/4 um
+device gave untrimmed errors of +0.75 to +1.21 LSB at tt and +0.32 to +0.46 LSB at ff_hot,
+and two parallel chains of two 1/2 um units in series gave -0.31 to -0.46 LSB at tt, -0.31
+to -0.50 at ss_cold and -0.32 to -0.43 at ff_hot, because the kit's current at a given W/L
+changes with length and the upper device of each chain sits on a raised source. The splitter
+device stays the legs' own 1/2 um unit.
+
+Minimum-size first inverter did not save the power
+--------------------------------------------------
+
+The replicas draw 172.7 uA of the core's 404 uA at tt (operating point at 3.5 uA, nominal
+devices), 24.7 uA a slice, and the first inverters 54.6 uA. Returning the first inverter and
+its replica to 0.84/0.42 um, with the load raised to 112 um so that the trip-point term
+keeps its current, would save about 0.23 mW, but the comparator alone then had 0.248 uA of
+threshold sigma at tt (60 samples) against 0.169 uA, because at minimum width the kit's
+devices match worse than their area predicts. A 150 um load gave 0.201 uA and a 0.1 LSB
+decision 3.4 ns slower at ss_cold. A replica of twice the first inverter's length, which
+would draw about half the current, put the comparator's threshold 0.65 uA off at tt, 0.35 uA
+at ss_cold and 0.82 uA at ff_hot (nominal devices), because the trip point moves with
+length, so the offset would drift by about half an LSB over supply and temperature. Neither
+was built. A replica shared by the seven slices draws no less for the same stiffness: near
+threshold k the other comparators' loads pull vm with up to about 10 uA each, one sign
+below k and the other above, so a shared replica as stiff as one slice's today (about
+3 kOhm) would move vm by over 100 mV from one threshold to the next.

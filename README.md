@@ -89,11 +89,13 @@ inverter and its replica are 2.25 times wider, the feedback device and its copie
 better at the same gate area, and the trim sinks run in strong inversion on their own diode.
 Over 100 mismatch samples at each corner (`make untrimmed`, doc/untrimmed.rst) the untrimmed
 sigma is 0.18 to 0.26 LSB, and |mean| + 3.7 sigma stays within 0.9 LSB for comparators 1 to 6
-at tt, ss_cold and ff_hot but reaches 0.98 to 0.99 LSB for comparator 7, whose 1/2 um mirror
-leg at 10 uA is the largest term; before, the worst of the ten sign-off samples alone was
-1.23 LSB. The model's long records (`make model-linearity`, 100 samples at tt, and `make
-model-linearity-corners`, 50 at ss_cold) have no converter past 0.25 LSB of threshold error
-after trim or 0.5 LSB of DNL, where 7 of 100 were at tt before; ff_hot was not run. The
+at tt, ss_cold and ff_hot but reaches 0.98 to 0.99 LSB for comparator 7. Its largest term is
+the splitter device's mismatch, which every leg copies in proportion to its current (k + 3
+uA); three ways round it are recorded in doc/failures.rst and none was built. Before, the
+worst of the ten sign-off samples alone was 1.23 LSB. The model's long records (`make
+model-linearity`, 100 samples at tt, and `make model-linearity-corners`, 50 at ss_cold and 50
+at ff_hot) have no converter past 0.25 LSB of threshold error after trim or 0.5 LSB of DNL,
+where 7 of 100 were at tt before. The
 analog power fell from 0.889 to 0.708 mW at tt, short of the 0.5 mW that was aimed for,
 because the wider replica draws more static current (signoff/pending, analog_power_aim).
 
@@ -298,12 +300,14 @@ bisections together, about 0.021 LSB. The worst of the 100 samples, 0.090 LSB, i
 tau, which was 13.2 to 13.8 ns before.
 
 The long records of the same run are in doc/model_linearity.rst, and those of 50 samples at
-ss_cold (`make model-linearity-corners`) in doc/model_linearity_ss_cold.rst. No sample passes
-0.25 LSB of threshold error after trim or 0.5 LSB of DNL: the worst are 0.147 and 0.136 LSB
-at tt and 0.168 and 0.120 LSB at ss_cold, where 7 of the 100 samples at tt passed 0.25 LSB
-before, each because one comparator's untrimmed offset lay beyond the trim span. The 50
-samples at ff_hot were not run (signoff/pending). The bench's own threshold_error_lsb is that
-of the model's thresholds.
+ss_cold and at ff_hot (`make model-linearity-corners`) in doc/model_linearity_ss_cold.rst and
+doc/model_linearity_ff_hot.rst; the ff_hot samples ran from commit 3327b7c, whose circuit is
+that of e844765. No sample passes 0.25 LSB of threshold error after trim or 0.5 LSB of DNL:
+the worst are 0.147 and 0.136 LSB at tt, 0.168 and 0.120 LSB at ss_cold and 0.159 and 0.119
+LSB at ff_hot, where 7 of the 100 samples at tt passed 0.25 LSB before, each because one
+comparator's untrimmed offset lay beyond the trim span. The model's agreement with the
+transistors is within 0.088 LSB in every ff_hot sample. The bench's own threshold_error_lsb is
+that of the model's thresholds.
 
 ## Planted faults
 
