@@ -151,7 +151,7 @@ from `make settling` (doc/settling.rst).
 
 ![Slice layout](img/slice_layout.png)
 
-The comparator slice, 331.1 by 99.6 um, drawn by layout/slice.py (`make layout-picture`).
+The comparator slice, 331.1 by 98.0 um, drawn by layout/slice.py (`make layout-picture`).
 Seven slices abut in a column.
 
 ## Limitations
