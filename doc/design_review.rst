@@ -473,7 +473,10 @@ beyond the trim span less margin.
        now 0.17 uA at tt, 0.15 at ss_cold and 0.19 at ff_hot (40 samples each). The mirror
        legs keep 1/2 um, because the same area in stronger inversion (0.7/2.86 um) lowers the
        gate line's transconductance by a third and needs 1.27 V of gate voltage at 11.5 uA
-       at ss_cold; that change is still to be designed.
+       at ss_cold. The 100 samples a corner show that comparator 7's largest term is the
+       splitter device, whose mismatch every leg copies. Legs and splitter device at 0.8/2.5
+       um and a splitter device of four times the area were tried and not built (Design
+       failures), so comparator 7 stays at 0.98 to 0.99 LSB of |mean| + 3.7 sigma.
      - make untrimmed (Untrimmed thresholds); make model-linearity and
        make model-linearity-corners (Model linearity); project row untrimmed_error
    * - 2
@@ -520,9 +523,13 @@ beyond the trim span less margin.
      - Independent levels 0.3 LSB inside a code leave only 1.4 ns before the sampling edge
        at ss, 1.62 V and 85 C.
      - moderate
-     - The new comparator is no slower in the range-end step (30.5 ns at ss_cold against
-       32.2 before, schematic splitter with the extracted slice).
-     - make crossings; delay bench: range_step
+     - Not fixed. The new comparator is no slower in the range-end step (30.5 ns at ss_cold
+       against 32.2 before, schematic splitter with the extracted slice), but `make
+       crossings` on it found one wrong sample of 71 at ss, 1.62 V and 85 C: after a step
+       from -0.5 to 6.5 LSB, comparator 7 trips on the gate line's overshoot and returns
+       2.9 ns after the sampling edge. A splitter bypass of twice the area moved it by
+       0.08 ns. The overshoot is the splitter loop's, for the change of its bias.
+     - make crossings (ss_hot, sample_errors); delay bench: range_step
 
 Review of the comparator change
 -------------------------------

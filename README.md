@@ -56,9 +56,9 @@ The project's own rows, from its design review, are held in the same run.
 
 | Row | Limit | Figure | From | Where |
 |---|---|---|---|---|
-| Ramp thresholds from k LSB (ramp_thresholds) | at most 0.375 LSB | 0.247 LSB | extracted | ss_cold sample 2 |
+| Ramp thresholds from k LSB (ramp_thresholds) | at most 0.375 LSB | 0.125 LSB | extracted | ff_hot sample 1 |
 | First code at CAL_DONE (first_code) | 0 | 0 | extracted | every corner and sample |
-| Trim codes with 4.5 uA held through calibration (busy_calibration) | 0 differing | 2, not met | extracted | ss_cold sample 1; 1 in four other runs |
+| Trim codes with 4.5 uA held through calibration (busy_calibration) | 0 differing | 0 | extracted | every corner and sample |
 | Independent samples, 100 fF (sample_errors) | 0 wrong of 71 | 0 | extracted | every corner and sample |
 | First code after a busy calibration (busy_first_code) | 4 | 4 | extracted | every corner and sample |
 | Independent samples, 300 fF (wide_column_samples) | 0 wrong of 71 | 3, not met | extracted | ss_cold and ff_hot |
@@ -101,15 +101,24 @@ because the wider replica draws more static current (signoff/pending, analog_pow
 
 The time margins are smaller than before. The smallest margin of the independent samples,
 the time by which the last code settled before its sampling edge with 1 ns of setup counted,
-is 0.094 ns at ff_hot sample 1 and 0.445 ns at ss_cold sample 1 (every other run has at
-least 2.1 ns), against 1.709 ns before; the range-end step's worst is now 34.1 ns at ff_hot
-against 38, and x comes within 14 mV of its 0.45 V floor at ff_hot.
+is 0.094 ns at ff_hot sample 1 and 0.166 ns at ss_cold sample 1 (every other run has at
+least 2.1 ns), against 1.709 ns before the comparator's change. The range-end step's worst
+is now 34.1 ns at ff_hot against 38, and x comes within 14 mV of its 0.45 V floor at ff_hot.
+Outside CI, `make crossings` (doc/crossings.rst) found one wrong independent sample at ss,
+1.62 V and 85 C, where the comparator before left 1.4 ns. The step from -0.5 to 6.5 LSB
+reads 7 there, because comparator 7 trips on the gate line's overshoot and returns 2.9 ns
+after the sampling edge (signoff/pending, crossings).
 
-Run of record: .ci/run in a clean clone of commit bbd1bac on 2026-12-25, with an empty HOME
+RST_N is now held for 2.0 us after the supply is up, not 1.4 us. With the shorter reset, each
+slice's trim gate line, charged from 1 uA, was still a few millivolts from its level when the
+first search began, and the first calibration gave comparator 1 one to three codes more than
+the busy calibration (Design failures, first calibration before the trim lines settled). The
+ramp thresholds, which follow the first calibration, came down from 0.247 to 0.125 LSB.
+
+Run of record: .ci/run in a clean clone of commit 54a1c67 on 2026-12-25, with an empty HOME
 and CI=true, which ran `signoff run` on signoff/tacmir.toml and signoff/slice.toml to the
-verdict SIGNOFF OPEN for both, with every failing item in signoff/pending, and exited 0. It
-ran while the model's long records of the same circuit shared the machine, so its times are
-not those of a quiet machine (see Benches).
+verdict SIGNOFF OPEN for both, with every failing item in signoff/pending, and exited 0. Its
+CPU time is over the budget (see Benches).
 
 ## Slice layout
 
@@ -183,34 +192,38 @@ doc/design_review.rst, and the failures met while designing in doc/failures.rst.
 
 ## Benches
 
-| Bench | What it does | Minutes in the check run of 61139a4 |
+| Bench | What it does | Minutes in the run of record of 54a1c67 |
 |---|---|---|
-| adc | Whole core with the logic through d_cosim: supply ramp, calibration, ramp from -0.5 to 8.5 LSB at 1/8 LSB a clock, 71 independent samples one a clock, then a second calibration with 4.5 uA on the column | 33.9 (7 runs) |
-| adc300 | The calibration and the same independent samples through a 300 fF column | 11.2 (2 runs) |
-| trim | Static calibration search with the tap, thresholds bisected at the chosen and at mid code, every DAC swept with its input held | 35.6 (10 runs) |
-| drift | Codes found at one end of supply and temperature, thresholds measured at the other, both ways, with nominal devices at three corners and with mismatch samples 1 and 2 at ff_hot | 11.0 (5 runs) |
-| delay | Toggles of 0.5 and 0.1 LSB about each trimmed threshold, range-end steps to 0.25 and 0.1 LSB past each threshold through 100 and 300 fF, tap steps at 0.1 LSB overdrive with the column on the dummy diode, full-scale step | 27.5 (3 runs) |
-| stability | Middlebrook loop gain of the splitter at 100 and 300 fF and of each comparator's follower, at threshold and both range ends, the follower loop broken at its labelled net in the extracted slice | 4.2 (3 runs) |
-| noise | .noise of comparator 4 at its threshold, referred to IIN and integrated from 1 kHz to 10 GHz | 0.8 (3 runs) |
-| model | Block simulations of the core give the Verilog-A model its parameters and the transistors' trimmed thresholds; the model calibrates through the logic, converts a coherent sine and is swept for its own thresholds | 13.1 (10 runs) |
+| adc | Whole core with the logic through d_cosim: supply ramp, calibration, ramp from -0.5 to 8.5 LSB at 1/8 LSB a clock, 71 independent samples one a clock, then a second calibration with 4.5 uA on the column | 53.3 (7 runs) |
+| adc300 | The calibration and the same independent samples through a 300 fF column | 16.8 (2 runs) |
+| trim | Static calibration search with the tap, thresholds bisected at the chosen and at mid code, every DAC swept with its input held | 46.5 (10 runs) |
+| drift | Codes found at one end of supply and temperature, thresholds measured at the other, both ways, with nominal devices at three corners and with mismatch samples 1 and 2 at ff_hot | 16.2 (5 runs) |
+| delay | Toggles of 0.5 and 0.1 LSB about each trimmed threshold, range-end steps to 0.25 and 0.1 LSB past each threshold through 100 and 300 fF, tap steps at 0.1 LSB overdrive with the column on the dummy diode, full-scale step | 36.0 (3 runs) |
+| stability | Middlebrook loop gain of the splitter at 100 and 300 fF and of each comparator's follower, at threshold and both range ends, the follower loop broken at its labelled net in the extracted slice | 5.1 (3 runs) |
+| noise | .noise of comparator 4 at its threshold, referred to IIN and integrated from 1 kHz to 10 GHz | 1.0 (3 runs) |
+| model | Block simulations of the core give the Verilog-A model its parameters and the transistors' trimmed thresholds; the model calibrates through the logic, converts a coherent sine and is swept for its own thresholds | 15.6 (10 runs) |
 | slice_delay | The slice configuration's deck: seven extracted slices on the gate line, comparator 4 toggled 0.5 LSB about its own threshold | 2.1 (3 runs) |
-| slice_resolution | The slice configuration's second deck: the same setup, comparator 4 held 0.5 LSB to one side of its threshold and stepped to 0.1 LSB past it, both ways | 2.2 (3 runs) |
+| slice_resolution | The slice configuration's second deck: the same setup, comparator 4 held 0.5 LSB to one side of its threshold and stepped to 0.1 LSB past it, both ways | 2.6 (3 runs) |
 | logic | The self-checking logic testbench and the reset test in Icarus | 0.0 (1 run, under 2 s) |
-| flow | The stock OpenROAD flow on the logic, then slack, route violations and power from the routed database | 1.8 (1 run) |
-| planted faults | slice_delay at three corners on each faulted copy of the slice configuration, the logic bench on the faulted logic, and the model bench at tt on two mismatch samples of the faulted reference | 3.2 (7 runs) for the slice and logic faults; the model fault's two runs are inside signoff's own fault command and are not counted by tacmir.runtimes |
+| flow | The stock OpenROAD flow on the logic, then slack, route violations and power from the routed database | 2.0 (1 run) |
+| planted faults | slice_delay at three corners on each faulted copy of the slice configuration, the logic bench on the faulted logic, and the model bench at tt on two mismatch samples of the faulted reference | 4.7 (7 runs) for the slice and logic faults; the model fault's two runs are inside signoff's own fault command and are not counted by tacmir.runtimes |
 
-A check run of the same circuit, .ci/run in a clean clone of 61139a4 (documents only since
-bbd1bac) with an empty HOME and CI=true on an otherwise idle eight-core machine, took 152.7
-CPU minutes (151.2 of user and 1.5 of system time, bash `time` round .ci/run) and 25.8
-minutes, within the budget of 190 CPU minutes and 30 minutes, and gave every figure of the
-run of record to its printed digits; on a machine with two cores that is about 76 minutes of
-simulation, within CI's 120. The minutes in the table are from that run. They are over the
-140 CPU minutes planned at this machine's quick pace: against the run of record of 1fad9a1 on the
-comparator before, the trim runs took a fifth longer and the model runs two fifths longer,
-the drift rows with mismatch add about 5 minutes and the slice's resolution deck about 2. The run of record itself took 200.2 CPU minutes and
-53.8 minutes, because the model's long records shared the machine with it. The run before
-the new comparator (1fad9a1) took 129.2 CPU minutes and 22.5 minutes, and one of its check
-runs 153.2. Three earlier changes keep the benches within the budget (Design failures,
+The run of record, .ci/run in a clean clone of 54a1c67 with an empty HOME and CI=true on an
+otherwise idle eight-core machine, took 209.0 CPU minutes (207.0 of user and 2.1 of system
+time, bash `time` round .ci/run) and 35.3 minutes, over the budget of 190 CPU minutes and 30
+minutes (signoff/pending, ci_budget); on a machine with two cores that is about 105 minutes
+of simulation, within CI's 120 but with little to spare. The minutes in the table are from
+that run. Every bench ran slower than in the check run of 61139a4 on the same circuit
+(152.7 CPU minutes and 25.8 minutes): trim 46.5 against 35.6 minutes, delay 36.0 against
+27.5, model 15.6 against 13.1. This machine shows that spread from run to run, and the trim
+bench at tt sample 1, run alone on the idle machine after the run of record, took 258 s of
+CPU against the 214 s a run of that check run. The adc runs took 53.3 against 33.9 minutes,
+about a fifth more than that pace explains, because the reset is now held 600 ns longer; why
+those 600 ns cost more than their share of the deck was not probed. At the check run's pace
+the run of record would take about 160 CPU minutes, still over the 140 planned at this
+machine's quick pace. The run before the new comparator (1fad9a1) took 129.2 CPU minutes
+and 22.5 minutes, and one of its check
+runs 153.2. Three earlier changes cut the benches' time (Design failures,
 sign-off run over its CPU budget): every bench uses the KLU
 solver, which reorders the core's matrix in 3 ms where Sparse 1.3 took 0.25 s at every
 operating point; the fixture's operating points try plain Newton before gmin stepping,
@@ -222,7 +235,7 @@ KLU. The adc decks keep the analog trtol of 7 (`set xtrtol=7`) under a 0.5 ns st
 ceiling, because ngspice otherwise sets trtol to 1 for the whole circuit when XSPICE
 devices are present, and the delay bench steps at 0.2 ns. The minutes in the table are the
 summed run times of each bench's single-threaded runs over both configurations and the
-planted faults, 146.6 in all, printed by `python3 -m tacmir.runtimes` at the end of .ci/run.
+planted faults, 202.0 in all, printed by `python3 -m tacmir.runtimes` at the end of .ci/run.
 They run from each run's command file, which signoff may write before the run gets a core,
 so they can exceed the CPU time. The same benches have taken from 0.5 to 1.8 times their
 quiet-machine time in earlier runs on this shared machine.
