@@ -221,7 +221,9 @@ CPU against the 214 s a run of that check run. The adc runs took 53.3 against 33
 about a fifth more than that pace explains, because the reset is now held 600 ns longer; why
 those 600 ns cost more than their share of the deck was not probed. At the check run's pace
 the run of record would take about 160 CPU minutes, still over the 140 planned at this
-machine's quick pace. The run before the new comparator (1fad9a1) took 129.2 CPU minutes
+machine's quick pace. A check run of 60cb8b1 (documents and pending text only since the run
+of record), made the same way, gave every figure of the results tables to its printed digits
+in 208.8 CPU minutes and 34.9 minutes. The run before the new comparator (1fad9a1) took 129.2 CPU minutes
 and 22.5 minutes, and one of its check
 runs 153.2. Three earlier changes cut the benches' time (Design failures,
 sign-off run over its CPU budget): every bench uses the KLU
